@@ -1,0 +1,40 @@
+* eye: 10 uApp PRBS-7 at 1.25 Gb/s on 20 uA, 20 mVpp 100 MHz supply ripple, code 4
+.include benches/frontend.inc
+.include spice/rx_core.spice
+.include spice/juniper_rx.spice
+.include build/stimuli/prbs7_1g25.inc
+
+* SUPPLY WITH RIPPLE
+Vsup sup 0 dc {vdd} sin({vdd} 10m 100meg)
+Rsup sup vdd 0.1
+
+* RECEIVER
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+Xt0 t0 vdd 0 pin level=0
+Xt1 t1 vdd 0 pin level=0
+Xt2 t2 vdd 0 pin level=1
+Xen en vdd 0 pin level=1
+
+* NOISE INPUT
+* zero-valued source at the diode, only to name the input of the noise analysis
+Inoise vdd pd dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(out_p,out_n) Inoise dec 25 1meg 6g
+setplot noise1
+wrdata noise.dat onoise_spectrum
+save v(out_p) v(out_n) i(vsup) v(sup)
+tran 4p 325n
+wrdata eye.dat v(out_p) v(out_n)
+let psup = -i(vsup)*v(sup)
+meas tran pavg avg psup from=20n to=325n
+let power_mw = pavg*1000
+print power_mw
+.endc
+.end

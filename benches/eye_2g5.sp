@@ -1,0 +1,29 @@
+* eye_2g5: 10 uApp PRBS-7 at 2.5 Gb/s on 20 uA, 20 mVpp 100 MHz supply ripple, code 4
+.include benches/frontend.inc
+.include spice/rx_core.spice
+.include spice/juniper_rx.spice
+.include build/stimuli/prbs7_2g5.inc
+
+* SUPPLY WITH RIPPLE
+Vsup sup 0 dc {vdd} sin({vdd} 10m 100meg)
+Rsup sup vdd 0.1
+
+* RECEIVER
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+Xt0 t0 vdd 0 pin level=0
+Xt1 t1 vdd 0 pin level=0
+Xt2 t2 vdd 0 pin level=1
+Xen en vdd 0 pin level=1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out_p) v(out_n)
+tran 2p 275n
+wrdata eye.dat v(out_p) v(out_n)
+.endc
+.end

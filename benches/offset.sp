@@ -1,0 +1,30 @@
+* offset: differential output with 100 uA DC photocurrent, loop on, code 4; also 0 and 5 uA
+.include benches/frontend.inc
+.include spice/rx_core.spice
+.include spice/juniper_rx.spice
+
+Vsup vdd 0 dc {vdd}
+Iphoto vdd pd dc 100u
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+Xt0 t0 vdd 0 pin level=0
+Xt1 t1 vdd 0 pin level=0
+Xt2 t2 vdd 0 pin level=1
+Xen en vdd 0 pin level=1
+
+.control
+set num_threads=1
+op
+let vos_mv = (v(out_p)-v(out_n))*1000
+print vos_mv
+alter iphoto dc=0
+op
+let vos_0ua_mv = (v(out_p)-v(out_n))*1000
+print vos_0ua_mv
+alter iphoto dc=5u
+op
+let vos_5ua_mv = (v(out_p)-v(out_n))*1000
+print vos_5ua_mv
+.endc
+.end

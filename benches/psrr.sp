@@ -1,0 +1,39 @@
+* psrr: supply to differential output, 20 uA, loop on, codes 0 and 7
+.include benches/frontend.inc
+.include spice/rx_core.spice
+.include spice/juniper_rx.spice
+.param code_bit=0
+
+* SUPPLY
+Vsup sup 0 dc {vdd} ac 1
+Rsup sup vdd 0.1
+
+* RECEIVER
+Iphoto vdd pd dc 20u
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+Xt0 t0 vdd 0 pin level={code_bit}
+Xt1 t1 vdd 0 pin level={code_bit}
+Xt2 t2 vdd 0 pin level={code_bit}
+Xen en vdd 0 pin level=1
+
+.control
+set num_threads=1
+save v(out_p) v(out_n) v(vdd)
+
+* CODE 0
+ac dec 20 1k 200meg
+let gain = db((v(out_p)-v(out_n))/v(vdd))
+meas ac gain_db max gain
+print gain_db
+
+* CODE 7
+alterparam code_bit=1
+reset
+ac dec 20 1k 200meg
+let gain = db((v(out_p)-v(out_n))/v(vdd))
+meas ac gain_db max gain
+print gain_db
+.endc
+.end

@@ -1,0 +1,32 @@
+* startup: supply ramp in 1 us with 100 uA and the loop on, then a freeze and a re-enable
+.include benches/frontend.inc
+.include spice/rx_core.spice
+.include spice/juniper_rx.spice
+
+* SUPPLY RAMP
+Vsup vdd 0 pwl(0 0 1u {vdd})
+
+* RECEIVER
+Iphoto vdd pd dc 100u
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+Xt0 t0 vdd 0 pin level=0
+Xt1 t1 vdd 0 pin level=0
+Xt2 t2 vdd 0 pin level=1
+
+* LOOP ENABLE
+* follows the supply ramp, low from 25 to 30 us, 50 ps edges through 1 kOhm
+Ven end 0 pwl(0 0 1u {vdd} 25u {vdd} 25.00005u 0 30u 0 30.00005u {vdd})
+Ren end en 1k
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out_p) v(out_n) v(en)
+tran 2n 50u 0 2n uic
+wrdata startup.dat v(out_p) v(out_n) v(en)
+.endc
+.end

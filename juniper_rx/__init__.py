@@ -1,0 +1,1 @@
+"""juniper-rx: sizing, production trim and measurement code for the optical receiver front end."""

@@ -1,0 +1,100 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# CORNERS
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "slow_cold": dict(process="ss", vdd=1.08, temp=0, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot": dict(process="ff", vdd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, MODELS).is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2 ngspice models")
+    return Path(root)
+
+
+def header(corner="tt"):
+    """Model and corner lines for a deck run outside signoff."""
+    c = CORNERS[corner]
+    models = pdk_root() / MODELS
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {models}/cornerRES.lib res_{c['res']}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {models}/cornerDIO.lib dio_{c['process'] if c['process'] != 'tt' else 'tt'}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]) + "\n"
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name="run", timeout=1800):
+    """Run one ngspice deck in folder; return its log and the figures it printed as 'name = number'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice is not on PATH") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{deck} timed out after {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = [line for line in log.splitlines()
+             if re.search(r"\berror\b|no such vector|cannot open|singular matrix|timestep too small",
+                          line, re.I) and "errors: 0" not in line.lower()]
+    if proc.returncode != 0 or fatal:
+        raise SimulationError(f"{deck} failed: " + "; ".join(fatal[:5] or [f"exit {proc.returncode}"]))
+    figures = {}
+    for line in log.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures.setdefault(m.group(1), []).append(float(m.group(2)))
+    return log, figures
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise SimulationError(f"{path} repeats a column name (a complex vector); write real vectors")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as exc:
+        raise SimulationError(f"{path} has a line that is not numbers") from exc
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path} does not have {len(names)} columns of data")
+    return {name: data[:, i] for i, name in enumerate(names)}

@@ -1,0 +1,46 @@
+import argparse
+import os
+from pathlib import Path
+
+from juniper_rx import ngspice
+
+CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias")
+LEVELS = ("rx_core", "juniper_rx")
+
+
+class Setting:
+    """Corner, models, netlist and run folder of a command bench, from signoff or from the command line."""
+
+    def __init__(self, argv=None, prog=None):
+        parser = argparse.ArgumentParser(prog=prog)
+        parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
+        parser.add_argument("--out", type=Path, default=None)
+        args = parser.parse_args(argv)
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = read(os.environ["SIGNOFF_HEADER"])
+            self.cells = read(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            self.corner = args.corner
+            self.vdd = ngspice.CORNERS[args.corner]["vdd"]
+            self.header = ngspice.header(args.corner)
+            self.cells = "".join(read(ngspice.ROOT / "spice" / f"{cell}.spice") for cell in CELLS)
+            self.folder = args.out or ngspice.ROOT / "build" / prog.split()[-1].split(".")[-1] / args.corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def netlist(self):
+        """The whole receiver with the bench front end, as one text."""
+        levels = "".join(read(ngspice.ROOT / "spice" / f"{name}.spice") for name in LEVELS)
+        return self.cells + levels + read(ngspice.ROOT / "benches" / "frontend.inc")
+
+    def deck(self, title, body, netlist=None):
+        return f"* {title}\n{self.header}\n{netlist or self.netlist()}\n{body}\n.end\n"
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} is missing")
+    return path.read_text()

@@ -1,0 +1,31 @@
+.subckt dcoc_amp inp inn out nb vdd vss
+* TAIL BIAS
+XM1 pb nb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of the bias reference, 2.5 uA
+XM2 pb pb vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; diode, two 4u/4u units; L 4u for the output stage's gain
+XW1 pb vss cparasitic c=3f
+
+* INPUT STAGE
+* The tail runs at only 1.25 uA because GBW = gm1 / 2 pi Cc: a larger pair current would need
+* a Miller capacitor of tens of pF for 350 kHz.
+XM3 tail pb vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 1.25 uA
+XM4 first inp tail tail sg13_lv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 um2 for offset; well tied to the tail for headroom at 0.15 V inputs
+XM5 mirror inn tail tail sg13_lv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6 mirror mirror vss vss sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 18 um2 at W/L 1/8, so its gm stays under the pair's and its offset share near 1 mV
+XM7 first mirror vss vss sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XW2 tail vss cparasitic c=3f
+XW3 first vss cparasitic c=3f
+XW4 mirror vss cparasitic c=2f
+
+* OUTPUT STAGE
+XM8 out first vss vss sg13_lv_nmos w=12u l=12u ng=8 as=2.55p ad=2.04p ps=18.4u pd=14.72u ; eight XM6 units at 5 uA, no systematic offset
+XM9 out pb vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u ; four units, 5 uA
+XW5 out vss cparasitic c=3f
+
+* COMPENSATION
+XR1 zero out vss rppd w=0.5u l=77u b=0 m=1 ; about 40 kOhm, over 1/gm of XM8 (17 kOhm) so the zero lands in the left half-plane
+XC1 first zero cap_cmim w=50u l=50u ; 3.75 pF for 350 kHz with gm1 near 9 uS
+XW6 zero vss cparasitic c=2f
+* The rppd alone leaves zero without a DC path in the first Newton steps and ngspice reports a
+* singular matrix, so a minimum antenna diode (reverse biased, fA) gives it one.
+XD1 vss zero dantenna w=0.78u l=0.78u
+.ends dcoc_amp
