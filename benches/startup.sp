@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(en)
-tran 2n 50u 0 2n uic
+tran 10n 50.1u 0 10n uic
 wrdata startup.dat v(out_p) v(out_n) v(en)
 .endc
 .end

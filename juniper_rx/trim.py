@@ -1,6 +1,11 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from .noise import _vector
+from juniper_rx import ngspice, response
+from juniper_rx.noise import _vector, input_referred, integrate
+from juniper_rx.receiver import Setting
 
 CODES = range(8)
 
@@ -99,3 +104,113 @@ def best_code(measured, target_db=60.0):
     distance = {_code(code, "code"): abs(_number(zt, f"transimpedance at code {code}") - target_db)
                 for code, zt in measured.items()}
     return min(sorted(distance), key=lambda code: distance[code])
+
+
+# PRODUCTION PROCEDURE
+# 20, 40 and 20 uA with equal dwell after the loop is frozen at 20 uA
+FREEZE = 0.3e-6
+EDGES = (0.5e-6, 1.5e-6, 2.5e-6)
+DWELL = 1e-6
+LOW, HIGH = 20e-6, 40e-6
+REFERENCE = 50e6
+
+
+def _pins(code):
+    bits = [(code >> k) & 1 for k in range(3)]
+    return "\n".join(f"Xt{k} t{k} vdd 0 pin level={bit}" for k, bit in enumerate(bits))
+
+
+def step_deck(setting, code):
+    e0, e1, e2 = EDGES
+    rise = 50e-12
+    current = (f"0 {LOW} {e1:g} {LOW} {e1 + rise:g} {HIGH} {e2:g} {HIGH} {e2 + rise:g} {LOW}")
+    body = f"""Vsup vdd 0 dc {{vdd}}
+Iphoto vdd pd pwl({current})
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+{_pins(code)}
+* loop enable low from FREEZE on, through 1 kOhm
+Ven end 0 pwl(0 {{vdd}} {FREEZE:g} {{vdd}} {FREEZE + rise:g} 0)
+Ren end en 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out_p) v(out_n)
+tran 1n {e2 + DWELL + 0.1e-6:g} 0 2n
+wrdata step.dat v(out_p) v(out_n)
+.endc"""
+    return setting.deck(f"trim: frozen-loop step at code {code}", body)
+
+
+def measure_step(setting, code):
+    folder = setting.folder / f"step_{code}"
+    ngspice.run(step_deck(setting, code), folder)
+    data = ngspice.read_wrdata(folder / "step.dat")
+    return step(data["time"], data["v(out_p)"] - data["v(out_n)"], EDGES, DWELL)
+
+
+def response_deck(setting, code):
+    body = f"""Vsup vdd 0 dc {{vdd}}
+Iphoto vdd pd dc {LOW} ac 1
+Xfe pd in vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Xload out_p out_n 0 outload
+{_pins(code)}
+Xen en vdd 0 pin level=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(out_p,out_n) Iphoto dec 25 1meg 6g
+setplot noise1
+wrdata noise.dat onoise_spectrum
+save v(out_p) v(out_n)
+ac dec 40 1meg 20g
+let zt = db(v(out_p)-v(out_n))
+wrdata ac.dat zt
+.endc"""
+    return setting.deck(f"trim: response and noise at code {code}", body)
+
+
+def measure_response(setting, code):
+    folder = setting.folder / f"response_{code}"
+    ngspice.run(response_deck(setting, code), folder)
+    ac = ngspice.read_wrdata(folder / "ac.dat")
+    noise = ngspice.read_wrdata(folder / "noise.dat")
+    zt = response.value_at(ac["frequency"], ac["zt"], REFERENCE)
+    out_rms = integrate(noise["frequency"], noise["onoise_spectrum"], fmax=5e9)
+    return dict(zt_dbohm=zt, bw_ghz=response.bandwidth(ac["frequency"], ac["zt"], REFERENCE) / 1e9,
+                noise_uarms=input_referred(out_rms, 10 ** (zt / 20)) * 1e6)
+
+
+def main(argv=None):
+    setting = Setting(argv, prog="python3 -m juniper_rx.trim")
+    with ThreadPoolExecutor(2) as pool:
+        steps = dict(zip(CODES, pool.map(lambda code: measure_step(setting, code), CODES)))
+
+    # procedure: reset code, prediction from the leg ratios, then the prediction and its neighbours
+    reset = 4
+    zt_reset = zt_dbohm(steps[reset]["step_v"], HIGH - LOW)
+    predicted = predict_code(zt_reset)
+    tried = {code: zt_dbohm(steps[code]["step_v"], HIGH - LOW)
+             for code in (predicted - 1, predicted, predicted + 1) if code in CODES}
+    chosen = best_code(tried)
+    print(f"# reset code {reset}: {zt_reset:.3f} dBOhm; predicted code {predicted}; chosen code {chosen}")
+    for code in CODES:
+        print(f"step_dbohm = {zt_dbohm(steps[code]['step_v'], HIGH - LOW):.4f}")
+    print(f"droop_mv_per_us = {steps[chosen]['droop_v_per_s'] * 1e-3:.4g}")
+    print(f"trim_code = {chosen}")
+
+    with ThreadPoolExecutor(2) as pool:
+        untrimmed, trimmed = pool.map(lambda code: measure_response(setting, code), (reset, chosen))
+    print(f"zt_untrimmed_dbohm = {untrimmed['zt_dbohm']:.4f}")
+    print(f"zt_dbohm = {trimmed['zt_dbohm']:.4f}")
+    print(f"bw_ghz = {trimmed['bw_ghz']:.4f}")
+    print(f"noise_uarms = {trimmed['noise_uarms']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,17 +1,19 @@
 .subckt tia in out t0 t1 t2 vdd vss
 
 * INVERTER
-* Wn 20 um / Wp 40 um at L 0.3 um: 0.53 mA at tt, 1.3 GHz closed loop at slow_cold with the pad
-XMN out in vss vss sg13_lv_nmos w=20u l=0.3u ng=8 as=4.55p ad=3.8p ps=28.6u pd=23u
-XMP out in vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+* The sizing run 'sizing tt grid' (make sizing) maximised SNR under ripple at L 0.2 um, Wp/Wn 3,
+* Wn 30.5 um and R_F 1.25 kOhm with a light load. Under the full CTLE load we keep its L and ratio
+* and take Wn 40 um, so slow_cold at code 7 still reaches 0.9 GHz; 1.3 mA at tt.
+XMN out in vss vss sg13_lv_nmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+XMP out in vdd vdd sg13_lv_pmos w=120u l=0.2u ng=16 as=25.1p ad=22.8p ps=143u pd=128u
 
 * FEEDBACK
-* fixed leg R_0 2.0 kOhm, alone at code 7
-XR0 in out vss rppd w=2u l=15.4u
-* binary legs 14k, 7k and 3.5k including the gate R_on at tt, switched on by a low bit
-XR1 in f0 vss rppd w=1u l=46.5u
-XR2 in f1 vss rppd w=1u l=23u
-XR3 in f2 vss rppd w=1u l=11.5u
+* fixed leg R_0 2.24 kOhm, alone at code 7; the span sits high because slow_cold needs code 7
+XR0 in out vss rppd w=2u l=17.2u
+* binary legs of 7, 3.5 and 1.75 times R_0 with the gate R_on at tt, each on while its bit is low
+XR1 in f0 vss rppd w=1u l=50.4u
+XR2 in f1 vss rppd w=1u l=25.2u
+XR3 in f2 vss rppd w=1u l=12.6u
 
 * TRIM GATES
 * L 0.5 um for overdrive at slow_cold; gates sit at the output end to keep their channel off the input
