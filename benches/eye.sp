@@ -21,11 +21,19 @@ Xen en vdd 0 pin level=1
 * zero-valued source at the diode, only to name the input of the noise analysis
 Inoise vdd pd dc 0 ac 1
 
+* outputs near their level, because the solver can land on a false point above vdd
+.nodeset v(out_p)=0.3 v(out_n)=0.3
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 noise v(out_p,out_n) Inoise dec 25 1meg 6g
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -17,11 +17,19 @@ Xt1 t1 vdd 0 pin level=0
 Xt2 t2 vdd 0 pin level=1
 Xen en vdd 0 pin level=1
 
+* outputs near their level, because the solver can land on a false point above vdd
+.nodeset v(out_p)=0.3 v(out_n)=0.3
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 save v(out_p) v(out_n)
 tran 2p 275n
 wrdata eye.dat v(out_p) v(out_n)

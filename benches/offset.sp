@@ -13,17 +13,35 @@ Xt1 t1 vdd 0 pin level=0
 Xt2 t2 vdd 0 pin level=1
 Xen en vdd 0 pin level=1
 
+* outputs near their level, because the solver can land on a false point above vdd
+.nodeset v(out_p)=0.3 v(out_n)=0.3
+
 .control
 set num_threads=1
 op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 let vos_mv = (v(out_p)-v(out_n))*1000
 print vos_mv
 alter iphoto dc=0
 op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 let vos_0ua_mv = (v(out_p)-v(out_n))*1000
 print vos_0ua_mv
 alter iphoto dc=5u
 op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 let vos_5ua_mv = (v(out_p)-v(out_n))*1000
 print vos_5ua_mv
 .endc

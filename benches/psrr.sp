@@ -18,11 +18,20 @@ Xt1 t1 vdd 0 pin level={code_bit}
 Xt2 t2 vdd 0 pin level={code_bit}
 Xen en vdd 0 pin level=1
 
+* outputs near their level, because the solver can land on a false point above vdd
+.nodeset v(out_p)=0.3 v(out_n)=0.3
+
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(vdd)
 
 * CODE 0
+op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 ac dec 20 1k 200meg
 let gain = db((v(out_p)-v(out_n))/v(vdd))
 meas ac gain_db max gain
@@ -31,6 +40,12 @@ print gain_db
 * CODE 7
 alterparam code_bit=1
 reset
+op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
 ac dec 20 1k 200meg
 let gain = db((v(out_p)-v(out_n))/v(vdd))
 meas ac gain_db max gain

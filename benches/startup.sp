@@ -4,7 +4,8 @@
 .include spice/juniper_rx.spice
 
 * SUPPLY RAMP
-Vsup vdd 0 pwl(0 0 1u {vdd})
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rsup sup vdd 0.1
 
 * RECEIVER
 Iphoto vdd pd dc 100u
@@ -20,7 +21,8 @@ Xt2 t2 vdd 0 pin level=1
 Ven end 0 pwl(0 0 1u {vdd} 25u {vdd} 25.00005u 0 30u 0 30.00005u {vdd})
 Ren end en 1k
 
-.options method=gear reltol=1e-4
+* 100 pA and 1 fC tolerances: with the defaults ngspice stalls near 0.7 V of the ramp at fast_hot
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
 .control
 set num_threads=1
 set wr_singlescale

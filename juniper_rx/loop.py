@@ -189,11 +189,23 @@ def crossings(freq, T):
 
 
 def phase_margin(freq, T):
-    """Lowest phase margin in degrees over the unity-gain crossings of T."""
+    """Lowest phase margin in degrees over the unity-gain crossings of T.
+
+    A loop whose T is negative at the lowest frequency is positive feedback. Where it
+    has no crossing (a latched loop, whose small-signal gain has collapsed) the margin
+    is read from the phase at the lowest frequency, 180 deg plus that phase, about 0, so
+    that it fails like any other positive-feedback loop. A negative-feedback loop with
+    no crossing is not regulating anything and cannot be judged.
+    """
     found = crossings(freq, T)
-    if not found:
-        raise ValueError("|T| never crosses 1 in the sweep")
-    return float(min(margin for _, margin in found))
+    if found:
+        return float(min(margin for _, margin in found))
+    T = _complex(T, "T")
+    if T[0].real < 0:
+        # phase at the lowest frequency, in (-270, 90] deg as in crossings
+        phase = np.degrees(np.angle(T[0]))
+        return float(180 + (phase - 360 if phase > 90 else phase))
+    raise ValueError("|T| never crosses 1 in the sweep")
 
 
 # DECK SIDE

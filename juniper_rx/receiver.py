@@ -5,6 +5,16 @@ from pathlib import Path
 from juniper_rx import ngspice
 
 CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias")
+
+# OPERATING POINT
+# the solver can land on a false point with an output above vdd; such a run must not give a figure
+NODESET = ".nodeset v(out_p)=0.3 v(out_n)=0.3"
+OP_CHECK = """op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end"""
 LEVELS = ("rx_core", "juniper_rx")
 
 

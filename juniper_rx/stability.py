@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from juniper_rx import loop, ngspice
-from juniper_rx.receiver import Setting
+from juniper_rx.receiver import NODESET, OP_CHECK, Setting
 
 # LOOPS
 # name: (subcircuit cloned for one instance or None, its parent, instance, probed net, path, sweep)
@@ -46,7 +46,7 @@ def deck(setting, name, code, current):
     else:
         netlist = loop.insert_probe(netlist, "rx_core", net, name)
     bits = [(code >> k) & 1 for k in range(3)]
-    control = "\n".join(["set num_threads=1", "op"] + loop.tian_control(name, path, sweep, net=net))
+    control = "\n".join(["set num_threads=1", OP_CHECK] + loop.tian_control(name, path, sweep, net=net))
     body = f"""{loop.PARAMS}
 Vsup vdd 0 dc {{vdd}}
 Iphoto vdd pd dc {current}
@@ -57,6 +57,7 @@ Xt0 t0 vdd 0 pin level={bits[0]}
 Xt1 t1 vdd 0 pin level={bits[1]}
 Xt2 t2 vdd 0 pin level={bits[2]}
 Xen en vdd 0 pin level=1
+{NODESET}
 .control
 {control}
 .endc"""

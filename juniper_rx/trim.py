@@ -5,7 +5,7 @@ import numpy as np
 
 from juniper_rx import ngspice, response
 from juniper_rx.noise import _vector, input_referred, integrate
-from juniper_rx.receiver import Setting
+from juniper_rx.receiver import NODESET, OP_CHECK, Setting
 
 CODES = range(8)
 
@@ -133,10 +133,12 @@ Xload out_p out_n 0 outload
 * loop enable low from FREEZE on, through 1 kOhm
 Ven end 0 pwl(0 {{vdd}} {FREEZE:g} {{vdd}} {FREEZE + rise:g} 0)
 Ren end en 1k
+{NODESET}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{OP_CHECK}
 save v(out_p) v(out_n)
 tran 1n {e2 + DWELL + 0.1e-6:g} 0 2n
 wrdata step.dat v(out_p) v(out_n)
@@ -159,10 +161,12 @@ Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
 Xload out_p out_n 0 outload
 {_pins(code)}
 Xen en vdd 0 pin level=1
+{NODESET}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{OP_CHECK}
 noise v(out_p,out_n) Iphoto dec 25 1meg 6g
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -1,8 +1,14 @@
 .subckt dcoc_amp inp inn out nb vdd vss
 * TAIL BIAS
-XM1 pb nb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of the bias reference, 2.5 uA
+* The reference current follows vdd, and its ripple through the tail and load moved the output
+* by -16 dB of vdd at 300 kHz, where the offset loop no longer corrects it. 500 kOhm and 4 pF
+* filter the mirror gate above 80 kHz; their 2 us time constant stays inside the start-up limit.
+XRB nb nbf vss rhigh w=0.5u l=184u b=0 m=1
+XCB nbf vss cap_cmim w=52u l=52u
+XM1 pb nbf vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of the bias reference, 2.5 uA
 XM2 pb pb vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; diode, two 4u/4u units; L 4u for the output stage's gain
 XW1 pb vss cparasitic c=3f
+XW7 nbf vss cparasitic c=3f
 
 * INPUT STAGE
 * The tail runs at only 1.25 uA because GBW = gm1 / 2 pi Cc: a larger pair current would need
@@ -25,7 +31,4 @@ XW5 out vss cparasitic c=3f
 XR1 zero out vss rppd w=0.5u l=77u b=0 m=1 ; about 40 kOhm, over 1/gm of XM8 (17 kOhm) so the zero lands in the left half-plane
 XC1 first zero cap_cmim w=50u l=50u ; 3.75 pF for 350 kHz with gm1 near 9 uS
 XW6 zero vss cparasitic c=2f
-* The rppd alone leaves zero without a DC path in the first Newton steps and ngspice reports a
-* singular matrix, so a minimum antenna diode (reverse biased, fA) gives it one.
-XD1 vss zero dantenna w=0.78u l=0.78u
 .ends dcoc_amp

@@ -145,6 +145,14 @@ def test_lowest_of_several_crossings(phases, margins):
     assert loop.phase_margin(freq, T) == pytest.approx(30.0, abs=1e-9)
 
 
+def test_latched_loop_reads_its_sign():
+    freq = np.logspace(0, 9, 91)
+    small = 1e-5 / (1 + 1j * freq / 1e4)
+    assert loop.phase_margin(freq, -small) == pytest.approx(0.0, abs=0.1)
+    with pytest.raises(ValueError):
+        loop.phase_margin(freq, small)
+
+
 @pytest.mark.parametrize("damage", ["no_crossing", "above", "nan", "falling", "length", "zero_freq"])
 def test_margin_rejects(damage):
     freq = np.logspace(3, 9, 61)
