@@ -38,6 +38,16 @@ Input noise over the limit
   buffer sink's gate. The trim procedure gives 0.53 uArms at tt and 0.39 at slow_cold, but 0.63 at
   fast_hot, where the HF boost path (Gm2, R_hp and the replica) carries a quarter of the noise and
   the bandwidth reaches 1.7 GHz. The row stays open at fast_hot.
+- Attempts, each a trim run at the three corners (input noise at tt, slow_cold, fast_hot in uArms;
+  bandwidth at slow_cold in GHz):
+
+  - CTLE three times wider, buffer resistor halved: 0.60, 0.43, 0.68; 0.88.
+  - CTLE four times wider, sink-gate filter: 0.55, 0.39, 0.63; 0.83.
+  - Gm1 at L 0.5 um, TIA at Wn 40 um: 0.49, 0.48, 0.58; 0.98, but slow_cold could not reach 59 dBOhm.
+  - R_F span raised 2 dB: 0.50, 0.38, 0.59; 0.88.
+  - Gm2 raised for more boost: 0.56, 0.40, 0.67; 0.94.
+  - TIA at Wn 50 um: 0.56, 0.38, 0.67; 0.88.
+  - Chosen, Gm2 between the last two: 0.53, 0.39, 0.63; 0.91.
 
 Bandwidth at slow_cold
 ----------------------
@@ -77,14 +87,39 @@ Output buffer sink
   L 0.3 um device.
 - Fix: a PMOS mirror hands 10 uA to a local L 0.3 um diode, and the sink is 27 fingers of it.
 
-Op-amp operating point
-----------------------
+Supply rejection in the offset loop's band
+------------------------------------------
 
-- Failed: ngspice reported a singular matrix at the node between the Miller capacitor and its
-  nulling resistor.
-- Cause: that node has no DC path other than through the rppd, which ngspice's first Newton steps
-  did not see.
-- Fix: a minimum reverse-biased antenna diode on the node.
+- Failed: -19.3 dB at slow_cold sample 28 and -20.4 dB at tt sample 28 in the psrr bench, against
+  -20 dB, with the worst gain between 200 and 400 kHz.
+- Cause: the bias reference current is (vdd - V_GS)/R, so it moves with vdd, and through the op-amp's
+  tail and load it moved the op-amp output by -16 dB of vdd. Between the loop's crossover and the
+  1 MHz low-pass the loop no longer corrects this, and the sink passes it to the input. With the sink
+  gate held by a fixed source the same sample gave -33.5 dB, which located the path.
+- Fix: an rhigh and cap_cmim filter (500 kOhm, 4 pF) on the op-amp's mirror gate. Worst sample now
+  -22.3 dB at slow_cold. It slowed the start-up at slow_cold from 7.5 to 14.1 us, inside the 20 us limit.
+
+False operating point
+---------------------
+
+- Failed: one mismatch sample at tt gave -7.2 dB of supply rejection at code 7.
+- Cause: ngspice's operating point had out_n at 4.46 V, a solution outside every model's range.
+- Fix: every bench sets out_p and out_n near 0.3 V with .nodeset, and a bench whose operating point
+  has an output outside the rails stops with an error instead of giving a figure.
+
+Op-amp compensation node
+------------------------
+
+- Failed: in the op-amp's block check ngspice reported a singular matrix at the node between the
+  Miller capacitor and its nulling resistor, and a minimum antenna diode on that node cured it. In
+  the whole receiver, that diode then stalled the start-up transient at fast_hot near 0.7 V of the
+  ramp (no progress after 5 minutes).
+- Cause: not found. The stall also came and went with the ESD diodes and with the tolerances, which
+  points at the solver rather than the circuit.
+- Fix: the diode is gone; the whole receiver's operating point converges without it, and the
+  start-up deck feeds the supply through 0.1 Ohm as every other bench does, with current and charge
+  tolerances of 100 pA and 1 fC. It runs in about 13 s at each corner, and the bench is bounded at
+  5 minutes so that a stall fails.
 
 Benches
 -------
@@ -92,4 +127,4 @@ Benches
 - The eye and trim decks saved only the outputs before their noise analysis, and ngspice then ran
   no noise analysis ("no data saved"). The save line now follows the noise analysis.
 - The startup deck with a 2 ns maximum step ran for over 15 minutes without finishing; with a
-  10 ns maximum step the 50 us record takes about 10 s.
+  10 ns maximum step the 50 us record takes about 13 s.

@@ -15,7 +15,7 @@ XDDN vdd rep vss diodevss_2kv
 * OFFSET SINK
 * L 1 um for matching and low V_T; W 16 um keeps V_DS 50 mV above V_DSAT at 130 uA at slow_cold
 XMS in sg ss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-* 1.5 kOhm degeneration holds the sink transconductance within 1.6 times from 10 to 130 uA
+* 1.5 kOhm of degeneration flattens the sink transconductance, and so the loop gain, over 10 to 130 uA
 XRS ss vss vss rppd w=1u l=5.7u
 
 * PEDESTAL
