@@ -18,6 +18,15 @@ end"""
 LEVELS = ("rx_core", "juniper_rx")
 
 
+def receiver(code):
+    """The receiver with its front end, output load and trim pins at a code."""
+    bits = [(code >> k) & 1 for k in range(3)]
+    pins = "\n".join(f"Xt{k} t{k} vdd 0 pin level={bit}" for k, bit in enumerate(bits))
+    return ("Xfe pd in vdd 0 frontend\n"
+            "Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx\n"
+            f"Xload out_p out_n 0 outload\n{pins}\n{NODESET}")
+
+
 class Setting:
     """Corner, models, netlist and run folder of a command bench, from signoff or from the command line."""
 

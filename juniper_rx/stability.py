@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from juniper_rx import loop, ngspice
-from juniper_rx.receiver import NODESET, OP_CHECK, Setting
+from juniper_rx.receiver import OP_CHECK, Setting, receiver
 
 # LOOPS
 # name: (subcircuit cloned for one instance or None, its parent, instance, probed net, path, sweep)
@@ -45,19 +45,12 @@ def deck(setting, name, code, current):
         netlist = loop.insert_probe(netlist, f"{subckt}_tian", net, name)
     else:
         netlist = loop.insert_probe(netlist, "rx_core", net, name)
-    bits = [(code >> k) & 1 for k in range(3)]
     control = "\n".join(["set num_threads=1", OP_CHECK] + loop.tian_control(name, path, sweep, net=net))
     body = f"""{loop.PARAMS}
 Vsup vdd 0 dc {{vdd}}
 Iphoto vdd pd dc {current}
-Xfe pd in vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
-Xload out_p out_n 0 outload
-Xt0 t0 vdd 0 pin level={bits[0]}
-Xt1 t1 vdd 0 pin level={bits[1]}
-Xt2 t2 vdd 0 pin level={bits[2]}
+{receiver(code)}
 Xen en vdd 0 pin level=1
-{NODESET}
 .control
 {control}
 .endc"""

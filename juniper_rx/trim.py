@@ -5,7 +5,7 @@ import numpy as np
 
 from juniper_rx import ngspice, response
 from juniper_rx.noise import _vector, input_referred, integrate
-from juniper_rx.receiver import NODESET, OP_CHECK, Setting
+from juniper_rx.receiver import OP_CHECK, Setting, receiver
 
 CODES = range(8)
 
@@ -115,25 +115,16 @@ LOW, HIGH = 20e-6, 40e-6
 REFERENCE = 50e6
 
 
-def _pins(code):
-    bits = [(code >> k) & 1 for k in range(3)]
-    return "\n".join(f"Xt{k} t{k} vdd 0 pin level={bit}" for k, bit in enumerate(bits))
-
-
 def step_deck(setting, code):
     e0, e1, e2 = EDGES
     rise = 50e-12
     current = (f"0 {LOW} {e1:g} {LOW} {e1 + rise:g} {HIGH} {e2:g} {HIGH} {e2 + rise:g} {LOW}")
     body = f"""Vsup vdd 0 dc {{vdd}}
 Iphoto vdd pd pwl({current})
-Xfe pd in vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
-Xload out_p out_n 0 outload
-{_pins(code)}
+{receiver(code)}
 * loop enable low from FREEZE on, through 1 kOhm
 Ven end 0 pwl(0 {{vdd}} {FREEZE:g} {{vdd}} {FREEZE + rise:g} 0)
 Ren end en 1k
-{NODESET}
 .control
 set num_threads=1
 set wr_singlescale
@@ -156,12 +147,8 @@ def measure_step(setting, code):
 def response_deck(setting, code):
     body = f"""Vsup vdd 0 dc {{vdd}}
 Iphoto vdd pd dc {LOW} ac 1
-Xfe pd in vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
-Xload out_p out_n 0 outload
-{_pins(code)}
+{receiver(code)}
 Xen en vdd 0 pin level=1
-{NODESET}
 .control
 set num_threads=1
 set wr_singlescale
