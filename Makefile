@@ -17,7 +17,7 @@ stimuli:
 tables:
 	$(PYTHON) -m juniper_rx.tables --out build/tables
 
-# long sweep, recorded in doc/sizing.rst
+# long sweep; its result is recorded in doc/datasheet.rst
 sizing:
 	$(PYTHON) -m juniper_rx.sizing --out build/sizing --plot doc/sizing_snr.png
 
@@ -25,7 +25,7 @@ sizing:
 eye: stimuli
 	signoff sim signoff/juniper_rx.toml eye --corner $(CORNER)
 	SIGNOFF_DIR=build/signoff/juniper_rx.sim.eye/spec/eye/$(CORNER) \
-		$(PYTHON) -m juniper_rx.eye --order 7 --rate 1.25e9 --start 20n --plot build/eye_$(CORNER).png
+		$(PYTHON) -m juniper_rx.eye --order 7 --rate 1.25e9 --start 20n --plot doc/eye_$(CORNER).png
 
 # TESTS
 test:
