@@ -30,11 +30,14 @@ def receiver(code):
 class Setting:
     """Corner, models, netlist and run folder of a command bench, from signoff or from the command line."""
 
-    def __init__(self, argv=None, prog=None):
+    def __init__(self, argv=None, prog=None, options=()):
         parser = argparse.ArgumentParser(prog=prog)
         parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
         parser.add_argument("--out", type=Path, default=None)
+        for name, kwargs in options:
+            parser.add_argument(name, **kwargs)
         args = parser.parse_args(argv)
+        self.args = args
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ.get("SIGNOFF_CORNER", "?")
             self.vdd = float(os.environ["SIGNOFF_VDD"])

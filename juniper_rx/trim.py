@@ -109,14 +109,18 @@ def best_code(measured, target_db=60.0):
 # PRODUCTION PROCEDURE
 # 20, 40 and 20 uA with equal dwell after the loop is frozen at 20 uA
 FREEZE = 0.3e-6
-EDGES = (0.5e-6, 1.5e-6, 2.5e-6)
+START = 0.5e-6
 DWELL = 1e-6
 LOW, HIGH = 20e-6, 40e-6
 REFERENCE = 50e6
 
 
-def step_deck(setting, code):
-    e0, e1, e2 = EDGES
+def edges(dwell):
+    return (START, START + dwell, START + 2 * dwell)
+
+
+def step_deck(setting, code, dwell):
+    e0, e1, e2 = edges(dwell)
     rise = 50e-12
     current = (f"0 {LOW} {e1:g} {LOW} {e1 + rise:g} {HIGH} {e2:g} {HIGH} {e2 + rise:g} {LOW}")
     body = f"""Vsup vdd 0 dc {{vdd}}
@@ -131,17 +135,17 @@ set wr_singlescale
 set wr_vecnames
 {OP_CHECK}
 save v(out_p) v(out_n)
-tran 1n {e2 + DWELL + 0.1e-6:g} 0 2n
+tran 1n {e2 + dwell + 0.1e-6:g} 0 {max(2e-9, dwell / 500):g}
 wrdata step.dat v(out_p) v(out_n)
 .endc"""
     return setting.deck(f"trim: frozen-loop step at code {code}", body)
 
 
-def measure_step(setting, code):
+def measure_step(setting, code, dwell=DWELL):
     folder = setting.folder / f"step_{code}"
-    ngspice.run(step_deck(setting, code), folder)
+    ngspice.run(step_deck(setting, code, dwell), folder)
     data = ngspice.read_wrdata(folder / "step.dat")
-    return step(data["time"], data["v(out_p)"] - data["v(out_n)"], EDGES, DWELL)
+    return step(data["time"], data["v(out_p)"] - data["v(out_n)"], edges(dwell), dwell)
 
 
 def response_deck(setting, code):
@@ -177,9 +181,11 @@ def measure_response(setting, code):
 
 
 def main(argv=None):
-    setting = Setting(argv, prog="python3 -m juniper_rx.trim")
+    setting = Setting(argv, prog="python3 -m juniper_rx.trim",
+                      options=[("--dwell", dict(type=float, default=DWELL, help="seconds at each level"))])
+    dwell = setting.args.dwell
     with ThreadPoolExecutor(2) as pool:
-        steps = dict(zip(CODES, pool.map(lambda code: measure_step(setting, code), CODES)))
+        steps = dict(zip(CODES, pool.map(lambda code: measure_step(setting, code, dwell), CODES)))
 
     # procedure: reset code, prediction from the leg ratios, then the prediction and its neighbours
     reset = 4
