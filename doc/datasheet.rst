@@ -101,7 +101,7 @@ Sizing
 The TIA inverter and R_F come from ``make sizing`` (run 'sizing tt grid'), which maximises the
 worst-case eye height of the single-bit response over the rms output noise of a main and dummy TIA
 pair with 20 mVpp of 100 MHz ripple on the supply. It chose L 0.2 um, Wp/Wn 3, Wn 30.5 um and
-R_F 1.25 kOhm; SNR 27.1 at tt, 30.3 at slow_cold and 22.7 at fast_hot on that pair, with a pair
+R_F 1.25 kOhm; SNR 27.1 at tt, 30.3 at slow_cold and 22.7 at fast_hot on that pair (schematic), with a pair
 bandwidth of 1.30 GHz at slow_cold. The receiver uses Wn 40 um and R_F of about 1.55 kOhm at code 4 because
 the CTLE's input loads the TIA more than the sizing deck's stand-in (doc/failures.rst).
 

@@ -1,8 +1,12 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from schematic runs of the
-trim procedure (``python3 -m juniper_rx.trim --corner CORNER``) or of the signoff benches, as named.
+Each entry gives what failed, its cause and the fix. Every figure is from a schematic simulation.
+Whole-receiver figures come from the trim procedure (``python3 -m juniper_rx.trim --corner CORNER``)
+or from the signoff benches, as named. The CTLE figures come from AC runs of the TIA and CTLE alone,
+and the figures of the trim gate, the hold gate, the output buffer sink and the op-amp come from
+block-level check decks. Those block decks and the AC runs were design scratch work and are not
+kept in the project, so those figures cannot be rerun from it as they stand.
 
 CTLE gain spread over corners
 -----------------------------
