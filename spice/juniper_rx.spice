@@ -1,7 +1,12 @@
 .subckt juniper_rx in out_p out_n t0 t1 t2 dcoc_en vdd vss
 
 * SIGNAL PATH
-XCORE in cn cp sg nb t0 t1 t2 vdd vss rx_core
+XCORE in rep cn cp sg nb t0 t1 t2 vdd vss rx_core
+
+* REPLICA OF THE ESD PAIR
+* the dummy input's copy of the pad's diodes, kept out of the drawn core
+XDUP vdd rep vss diodevdd_2kv
+XDDN vdd rep vss diodevss_2kv
 XBN cn out_n nb vdd vss outbuf
 XBP cp out_p nb vdd vss outbuf
 

@@ -1,4 +1,4 @@
-.subckt rx_core in cn cp sg nb t0 t1 t2 vdd vss
+.subckt rx_core in rep cn cp sg nb t0 t1 t2 vdd vss
 
 * TIA PAIR
 * separate instances so that each half draws its own mismatch
@@ -6,11 +6,10 @@ XTM in tm t0 t1 t2 vdd vss tia
 XTD rep td t0 t1 t2 vdd vss tia
 
 * INPUT REPLICA
-* the dummy input sees the main input's capacitance rail by rail: photodiode to vdd, pad and ESD pair
+* the dummy input sees the main input's capacitance rail by rail: photodiode to vdd, pad to vss;
+* the ESD pair's replica diodes sit on rep in juniper_rx, because Magic does not extract ESD devices
 XCPD vdd rep cap_cmim w=8.16u l=8.16u
 XCPAD rep vss cap_cmim w=5.16u l=5.16u
-XDUP vdd rep vss diodevdd_2kv
-XDDN vdd rep vss diodevss_2kv
 
 * OFFSET SINK
 * L 1 um for matching and low V_T; W 16 um keeps V_DS 50 mV above V_DSAT at 130 uA at slow_cold
