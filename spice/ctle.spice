@@ -25,10 +25,4 @@ XTN out sum vss vss sg13_lv_nmos w=48u l=0.2u ng=8 as=10.9p ad=9.12p ps=63.6u pd
 XTP out sum vdd vdd sg13_lv_pmos w=144u l=0.4u ng=16 as=30.1p ad=27.4p ps=169u pd=150u
 * R_2 620 Ohm: a wide TIS and Gm1 with a low R_2 keep the CTLE's noise small at the input
 XR2 sum out vss rppd w=2u l=4.75u
-
-* WIRE LOADS
-XW0 in vss cparasitic c=4f
-XW1 sum vss cparasitic c=5f
-XW2 hp vss cparasitic c=2f
-XW3 out vss cparasitic c=5f
 .ends ctle

@@ -24,11 +24,4 @@ XMP rep nb vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.5
 * CTLE PAIR
 XCM tm cn vdd vss ctle
 XCD td cp vdd vss ctle
-
-* WIRE LOADS
-XW0 rep vss cparasitic c=6f
-XW1 tm vss cparasitic c=10f
-XW2 td vss cparasitic c=10f
-XW3 sg vss cparasitic c=15f
-XW4 nb vss cparasitic c=20f
 .ends rx_core

@@ -31,11 +31,4 @@ XIN1 tb1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XIP1 tb1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIN2 tb2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIP2 tb2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* WIRE LOADS
-XW0 in vss cparasitic c=6f
-XW1 out vss cparasitic c=8f
-XW2 f0 vss cparasitic c=2f
-XW3 f1 vss cparasitic c=2f
-XW4 f2 vss cparasitic c=2f
 .ends tia
