@@ -35,3 +35,13 @@ def bandwidth(freq, gain_db, reference=50e6, drop=3.0):
         return float(freq[above][0])
     share = (g[k - 1] - level) / (g[k - 1] - g[k])
     return float(np.exp(f[k - 1] + share * (f[k] - f[k - 1])))
+
+
+def peaking(freq, gain_db, reference=50e6):
+    """Largest gain above the reference frequency, in dB over the gain at the reference."""
+    freq, gain_db = _sweep(freq, gain_db)
+    level = value_at(freq, gain_db, reference)
+    above = freq > reference
+    if not np.any(above):
+        raise ValueError(f"the sweep ends at the reference {reference:.4g} Hz")
+    return float(max(np.max(gain_db[above]) - level, 0.0))

@@ -113,6 +113,7 @@ START = 0.5e-6
 DWELL = 1e-6
 LOW, HIGH = 20e-6, 40e-6
 REFERENCE = 50e6
+NOISE_FMAX = 5e9
 
 
 def edges(dwell):
@@ -161,6 +162,12 @@ set wr_vecnames
 noise v(out_p,out_n) Iphoto dec 25 1meg 6g
 setplot noise1
 wrdata noise.dat onoise_spectrum
+noise v(out_n) Iphoto dec 25 1meg 6g
+setplot noise3
+wrdata noise_main.dat onoise_spectrum
+noise v(out_p) Iphoto dec 25 1meg 6g
+setplot noise5
+wrdata noise_dummy.dat onoise_spectrum
 save v(out_p) v(out_n)
 ac dec 40 1meg 20g
 let zt = db(v(out_p)-v(out_n))
@@ -175,9 +182,15 @@ def measure_response(setting, code):
     ac = ngspice.read_wrdata(folder / "ac.dat")
     noise = ngspice.read_wrdata(folder / "noise.dat")
     zt = response.value_at(ac["frequency"], ac["zt"], REFERENCE)
-    out_rms = integrate(noise["frequency"], noise["onoise_spectrum"], fmax=5e9)
+
+    # each half alone: out_n carries the main half, out_p the dummy half
+    referred = {}
+    for name, data in (("noise", noise), ("noise_main", ngspice.read_wrdata(folder / "noise_main.dat")),
+                       ("noise_dummy", ngspice.read_wrdata(folder / "noise_dummy.dat"))):
+        out_rms = integrate(data["frequency"], data["onoise_spectrum"], fmax=NOISE_FMAX)
+        referred[f"{name}_uarms"] = input_referred(out_rms, 10 ** (zt / 20)) * 1e6
     return dict(zt_dbohm=zt, bw_ghz=response.bandwidth(ac["frequency"], ac["zt"], REFERENCE) / 1e9,
-                noise_uarms=input_referred(out_rms, 10 ** (zt / 20)) * 1e6)
+                peaking_db=response.peaking(ac["frequency"], ac["zt"], REFERENCE), **referred)
 
 
 def main(argv=None):
@@ -206,6 +219,9 @@ def main(argv=None):
     print(f"zt_dbohm = {trimmed['zt_dbohm']:.4f}")
     print(f"bw_ghz = {trimmed['bw_ghz']:.4f}")
     print(f"noise_uarms = {trimmed['noise_uarms']:.4f}")
+    print(f"peaking_db = {trimmed['peaking_db']:.3f}")
+    print(f"noise_main_uarms = {trimmed['noise_main_uarms']:.4f}")
+    print(f"noise_dummy_uarms = {trimmed['noise_dummy_uarms']:.4f}")
     return 0
 
 

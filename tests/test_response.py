@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from juniper_rx.response import bandwidth, value_at
+from juniper_rx.response import bandwidth, peaking, value_at
 
 
 def one_pole(freq, f_pole, gain_db=60.0):
@@ -59,3 +59,30 @@ def test_reference_outside_sweep_fails():
     freq = np.logspace(8, 10, 101)
     with pytest.raises(ValueError):
         value_at(freq, one_pole(freq, 1e9), 50e6)
+
+
+def test_peaking_of_a_known_bump():
+    freq = np.logspace(6, 10, 2001)
+    bumped = one_pole(freq, 5e9) + 2.0 * np.exp(-((np.log10(freq) - 8.9) / 0.1) ** 2)
+    # the one-pole droop at the bump's centre lowers the peak by about 0.07 dB
+    assert peaking(freq, bumped) == pytest.approx(2.0 - 10 * np.log10(1 + (10 ** 8.9 / 5e9) ** 2), abs=0.02)
+
+
+def test_peaking_is_against_the_reference_not_the_first_point():
+    freq = np.logspace(6, 10, 801)
+    rising = 60.0 + 5 * np.clip(np.log10(freq) - 7, 0, None)
+    rising[freq > 1e9] = 60.0 + 10
+    # 60 + 5 log10(5) at 50 MHz, 70 above 1 GHz
+    assert peaking(freq, rising) == pytest.approx(10 - 5 * np.log10(5), abs=0.02)
+
+
+def test_flat_rolloff_has_no_peaking():
+    freq = np.logspace(6, 10, 801)
+    assert peaking(freq, one_pole(freq, 1e9)) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_peaking_with_a_garbled_sweep_fails():
+    with pytest.raises(ValueError):
+        peaking(np.array([1e6, 1e7, 1e7]), np.zeros(3))
+    with pytest.raises(ValueError):
+        peaking(np.logspace(6, 7, 11), np.zeros(11))
