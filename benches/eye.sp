@@ -34,6 +34,14 @@ if outside > 0
   echo "operating point outside the rails"
   quit 1
 end
+
+* OUTPUT LEVEL
+* the follower sinks must keep 50 mV of V_DS above V_DSAT, taken as the model's vdss
+let out_level_v = (v(out_p) + v(out_n)) / 2
+let sink_p_mv = (@n.xrx.xbp.xm2.nsg13_lv_nmos[vds] - @n.xrx.xbp.xm2.nsg13_lv_nmos[vdss]) * 1000
+let sink_n_mv = (@n.xrx.xbn.xm2.nsg13_lv_nmos[vds] - @n.xrx.xbn.xm2.nsg13_lv_nmos[vdss]) * 1000
+let sink_margin_mv = min(sink_p_mv, sink_n_mv)
+print out_level_v sink_margin_mv
 noise v(out_p,out_n) Inoise dec 25 1meg 6g
 setplot noise1
 wrdata noise.dat onoise_spectrum

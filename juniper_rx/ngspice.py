@@ -14,6 +14,21 @@ CORNERS = {
     "fast_hot": dict(process="ff", vdd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# CROSSED CORNERS
+# run outside signoff by the block decks; cornerDIO.lib has no skewed sections, and its corners
+# move only the Schottky diode, so sf and fs take dio_tt
+CROSSED = {
+    "slow_hot": dict(process="ss", vdd=1.08, temp=85, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_cold": dict(process="ff", vdd=1.32, temp=0, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_low_hot": dict(process="ff", vdd=1.08, temp=85, res="bcs", cap="bcs", hbt="bcs"),
+    "sf_low_cold": dict(process="sf", vdd=1.08, temp=0, res="typ", cap="typ", hbt="typ", diode="tt"),
+    "sf_high_hot": dict(process="sf", vdd=1.32, temp=85, res="typ", cap="typ", hbt="typ", diode="tt"),
+    "fs_low_cold": dict(process="fs", vdd=1.08, temp=0, res="typ", cap="typ", hbt="typ", diode="tt"),
+    "fs_high_hot": dict(process="fs", vdd=1.32, temp=85, res="typ", cap="typ", hbt="typ", diode="tt"),
+    "slow_cold_bcs": dict(process="ss", vdd=1.08, temp=0, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_hot_wcs": dict(process="ff", vdd=1.32, temp=85, res="wcs", cap="wcs", hbt="wcs"),
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -28,15 +43,24 @@ def pdk_root():
     return Path(root)
 
 
+def corner_values(corner):
+    """Process, supply, temperature and passives of a locked or a crossed corner."""
+    if corner in CORNERS:
+        return CORNERS[corner]
+    if corner in CROSSED:
+        return CROSSED[corner]
+    raise KeyError(f"no corner {corner!r}")
+
+
 def header(corner="tt"):
     """Model and corner lines for a deck run outside signoff."""
-    c = CORNERS[corner]
+    c = corner_values(corner)
     models = pdk_root() / MODELS
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
         f".lib {models}/cornerRES.lib res_{c['res']}",
         f".lib {models}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {models}/cornerDIO.lib dio_{c['process'] if c['process'] != 'tt' else 'tt'}",
+        f".lib {models}/cornerDIO.lib dio_{c.get('diode', c['process'])}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]) + "\n"

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 from pathlib import Path
 
 from juniper_rx import ngspice
@@ -16,6 +17,7 @@ if outside > 0
   quit 1
 end"""
 LEVELS = ("rx_core", "juniper_rx")
+DRAWN = {"rx_core": ("tia", "ctle")}
 
 
 def receiver(code):
@@ -54,11 +56,21 @@ class Setting:
 
     def netlist(self):
         """The whole receiver with the bench front end, as one text."""
-        levels = "".join(read(ngspice.ROOT / "spice" / f"{name}.spice") for name in LEVELS)
+        # a drawn level comes extracted in the cells, and a second definition would shadow it
+        levels = "".join(read(ngspice.ROOT / "spice" / f"{name}.spice") for name in LEVELS
+                         if not defines(self.cells, name))
         return self.cells + levels + read(ngspice.ROOT / "benches" / "frontend.inc")
+
+    def drawn(self, name):
+        """True where the cells hold an extracted, flat definition of `name` without its children."""
+        return defines(self.cells, name) and not any(defines(self.cells, child) for child in DRAWN[name])
 
     def deck(self, title, body, netlist=None):
         return f"* {title}\n{self.header}\n{netlist or self.netlist()}\n{body}\n.end\n"
+
+
+def defines(netlist, name):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", netlist, re.I | re.M) is not None
 
 
 def read(path):

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,7 @@ from juniper_rx.noise import integrate
 from juniper_rx.tables import Tables, TableError, mosfet
 from juniper_rx.tables import build as build_tables
 
-RUN_NAME = "sizing tt grid"
+RUN_NAME = "sizing tt grid with corner follow-up"
 
 # GRID
 INVERTER_LENGTHS_UM = (0.2, 0.3, 0.4)
@@ -26,8 +27,9 @@ WN_STEP_UM = 0.5
 
 # CHOICE
 MAX_CURRENT_A = 1.2e-3  # one TIA at tt
-MIN_BANDWIDTH_HZ = 1.3e9  # TIA pair, differential, at slow_cold
-FOLLOW_CORNERS = ("slow_cold", "fast_hot")
+MIN_BANDWIDTH_HZ = 1.3e9  # TIA pair, differential, at the slow corners
+FOLLOW_CORNERS = ("slow_cold", "fast_hot", "slow_hot", "fast_low_hot")
+SLOW_CORNERS = ("slow_cold", "slow_hot")
 SEARCH_STEPS = 8
 
 # BENCH
@@ -95,7 +97,7 @@ def half(side, candidate):
 
 
 def deck(candidate, corner):
-    vdd = ngspice.CORNERS[corner]["vdd"]
+    vdd = ngspice.corner_values(corner)["vdd"]
     pulse = (f"PULSE({PHOTO_DC_A:g} {PHOTO_DC_A + PULSE_A:g} {PULSE_START_S:g} {EDGE_S:g} {EDGE_S:g} "
              f"{BIT_S - EDGE_S:g} 1)")
     quiet = f"[ {PHOTO_DC_A:g} {PHOTO_DC_A:g} {PULSE_START_S:g} {EDGE_S:g} {EDGE_S:g} {BIT_S - EDGE_S:g} 1 ]"
@@ -291,7 +293,11 @@ def by_candidate(results):
 
 def meets_limits(corners):
     return (corners["tt"]["current_a"] <= MAX_CURRENT_A
-            and corners["slow_cold"]["bandwidth_hz"] >= MIN_BANDWIDTH_HZ)
+            and slowest(corners) >= MIN_BANDWIDTH_HZ)
+
+
+def slowest(corners):
+    return min(corners[name]["bandwidth_hz"] for name in SLOW_CORNERS)
 
 
 def choose(results):
@@ -309,7 +315,7 @@ def choose(results):
 
 
 def next_centre(results, centre):
-    """Where the corner search goes next: the best feasible candidate, else the widest slow_cold bandwidth."""
+    """Where the corner search goes next: the best feasible candidate, else the widest slow bandwidth."""
     try:
         return as_candidate(choose(results)["tt"])
     except SizingError:
@@ -318,7 +324,7 @@ def next_centre(results, centre):
            and c["tt"]["current_a"] <= MAX_CURRENT_A]
     if not run:
         return centre
-    return as_candidate(max(run, key=lambda c: c["slow_cold"]["bandwidth_hz"])["tt"])
+    return as_candidate(max(run, key=slowest)["tt"])
 
 
 def as_candidate(result):
@@ -389,6 +395,172 @@ def plot(path, results, chosen=None):
     plt.close(figure)
 
 
+# CHAIN OVER CORNERS
+# The second stage keeps the TIA pair and sets the CTLE's gain and boost over every locked corner
+# and the crossed ones that bind: the TIS feedback is an rppd in parallel with a transmission gate,
+# so the rppd share sets how much of the gain follows absolute gm, and Gm2 sets the boost.
+CHAIN_RUN_NAME = "chain corner grid"
+CHAIN_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold", "fast_low_hot")
+CHAIN_CODES = range(1, 7)
+CHAIN_TARGET_DB = 60.0
+CHAIN_TOLERANCE_DB = 0.5
+BANDWIDTH_AIM_HZ = 1.1e9
+NOISE_AIM_A = 0.5e-6
+R2_LENGTHS_UM = (10.0, 12.0, 14.0)
+GATE_SCALES = (0.75, 1.0, 1.25)
+BOOST_SCALES = (0.75, 1.0, 1.25)
+GATE_UNIT_UM = (4.0, 8.0)  # feedback gate NMOS and PMOS at scale 1
+BOOST_UNIT_UM = (4.0, 8.0)  # Gm2 and its replica, NMOS and PMOS at scale 1
+
+
+@dataclass(frozen=True)
+class ChainCandidate:
+    r2_l_um: float
+    gate_scale: float
+    boost_scale: float
+
+
+def _set_device(text, device, **values):
+    match = re.search(rf"^{device}\s[^\n]*$", text, re.M)
+    if not match:
+        raise SizingError(f"the CTLE has no device {device}")
+    line = match.group(0)
+    for key, value in values.items():
+        if not re.search(rf"\s{key}=\S+", line):
+            raise SizingError(f"{device} has no {key}")
+        line = re.sub(rf"(\s{key}=)\S+", rf"\g<1>{value}", line)
+    return text[:match.start()] + line + text[match.end():]
+
+
+def chain_ctle(ctle_text, candidate):
+    """The CTLE subcircuit with a candidate's R_2 length, feedback gate and Gm2 widths."""
+    c = candidate
+    text = _set_device(ctle_text, "XR2", l=f"{c.r2_l_um:g}u")
+    text = _set_device(text, "XFN", w=f"{GATE_UNIT_UM[0] * c.gate_scale:g}u")
+    text = _set_device(text, "XFP", w=f"{GATE_UNIT_UM[1] * c.gate_scale:g}u")
+    for device, unit in (("XG2N", 0), ("XG2P", 1), ("XRN", 0), ("XRP", 1)):
+        text = _set_device(text, device, w=f"{BOOST_UNIT_UM[unit] * c.boost_scale:g}u")
+    return text
+
+
+def chain_deck(netlist, corner, code):
+    from juniper_rx.receiver import OP_CHECK, receiver
+    return f"""* chain candidate at {corner}, code {code}
+{ngspice.header(corner)}
+{netlist}
+Vsup vdd 0 dc {{vdd}}
+Iphoto vdd pd dc {PHOTO_DC_A:g} ac 1
+{receiver(code)}
+Xen en vdd 0 pin level=1
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{OP_CHECK}
+noise v(out_p,out_n) Iphoto dec 25 1meg 6g
+setplot noise1
+wrdata noise.dat onoise_spectrum
+save v(out_p) v(out_n)
+ac dec 40 1meg 20g
+let zt = db(v(out_p)-v(out_n))
+wrdata ac.dat zt
+.endc
+.end
+"""
+
+
+def chain_measure(work):
+    from juniper_rx import response
+    from juniper_rx.noise import input_referred
+    ac = ngspice.read_wrdata(work / "ac.dat")
+    noise = ngspice.read_wrdata(work / "noise.dat")
+    zt = response.value_at(ac["frequency"], ac["zt"], 50e6)
+    rms = integrate(noise["frequency"], noise["onoise_spectrum"], NOISE_FMAX_HZ)
+    return dict(zt_db=zt, bandwidth_hz=response.bandwidth(ac["frequency"], ac["zt"], 50e6),
+                peaking_db=response.peaking(ac["frequency"], ac["zt"], 50e6),
+                noise_a=input_referred(rms, 10 ** (zt / 20)))
+
+
+def chain_evaluate(candidate, corner, folder, netlist):
+    """Every code of one corner; the corner keeps the code nearest the target, as the trim does."""
+    runs = {}
+    for code in CHAIN_CODES:
+        work = Path(folder, f"r{candidate.r2_l_um:g}_g{candidate.gate_scale:g}_b{candidate.boost_scale:g}",
+                    f"{corner}_{code}")
+        ngspice.run(chain_deck(netlist, corner, code), work, "chain")
+        runs[code] = chain_measure(work)
+    code = min(runs, key=lambda k: (abs(runs[k]["zt_db"] - CHAIN_TARGET_DB), k))
+    return dict(asdict(candidate), corner=corner, code=code, zt_code4_db=runs[4]["zt_db"], **runs[code])
+
+
+def chain_summary(rows):
+    """Worst figures of each candidate that was run at every chain corner."""
+    table = {}
+    for r in rows:
+        table.setdefault((r["r2_l_um"], r["gate_scale"], r["boost_scale"]), {})[r["corner"]] = r
+    summary = []
+    for key, corners in table.items():
+        if set(corners) != set(CHAIN_CORNERS):
+            continue
+        rs = corners.values()
+        summary.append(dict(
+            r2_l_um=key[0], gate_scale=key[1], boost_scale=key[2],
+            spread_db=max(r["zt_code4_db"] for r in rs) - min(r["zt_code4_db"] for r in rs),
+            trimmed=all(abs(r["zt_db"] - CHAIN_TARGET_DB) <= CHAIN_TOLERANCE_DB for r in rs),
+            codes=sorted(r["code"] for r in rs),
+            bandwidth_hz=min(r["bandwidth_hz"] for r in rs),
+            noise_a=max(r["noise_a"] for r in rs),
+            peaking_db=max(r["peaking_db"] for r in rs)))
+    return summary
+
+
+def chain_merit(s):
+    return min(s["bandwidth_hz"] / BANDWIDTH_AIM_HZ, NOISE_AIM_A / s["noise_a"])
+
+
+def chain_choose(summary):
+    """Best of bandwidth and noise against their aims, among candidates that trim within tolerance."""
+    eligible = [s for s in summary if s["trimmed"]]
+    if not eligible:
+        raise SizingError("no chain candidate trims every corner to within "
+                          f"{CHAIN_TOLERANCE_DB:g} dB of {CHAIN_TARGET_DB:g} dBOhm with codes "
+                          f"{CHAIN_CODES[0]} to {CHAIN_CODES[-1]}")
+    return max(eligible, key=lambda s: (round(chain_merit(s), 3), -s["peaking_db"]))
+
+
+def chain_main(args):
+    from juniper_rx.receiver import CELLS, LEVELS, read
+    files = {name: read(ngspice.ROOT / "spice" / f"{name}.spice") for name in CELLS + LEVELS}
+    frontend = read(ngspice.ROOT / "benches" / "frontend.inc")
+    candidates = [ChainCandidate(r, g, b) for r in R2_LENGTHS_UM for g in GATE_SCALES for b in BOOST_SCALES]
+
+    def job(item):
+        candidate, corner = item
+        text = dict(files, ctle=chain_ctle(files["ctle"], candidate))
+        netlist = "".join(text[name] for name in CELLS + LEVELS) + frontend
+        return chain_evaluate(candidate, corner, Path(args.out, "chain"), netlist)
+
+    jobs = [(c, corner) for c in candidates for corner in CHAIN_CORNERS]
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        rows = list(pool.map(job, jobs))
+    summary = chain_summary(rows)
+    print(f"run: {CHAIN_RUN_NAME}")
+    print(f"{'R2 l/um':>8} {'gate':>5} {'boost':>5} {'spread/dB':>9} {'codes':>18} {'BW/GHz':>7} "
+          f"{'n/uA':>6} {'peak/dB':>7}")
+    for s in summary:
+        print(f"{s['r2_l_um']:8g} {s['gate_scale']:5g} {s['boost_scale']:5g} {s['spread_db']:9.2f} "
+              f"{str(s['codes']):>18} {s['bandwidth_hz'] / 1e9:7.3f} {s['noise_a'] * 1e6:6.3f} "
+              f"{s['peaking_db']:7.2f}{'' if s['trimmed'] else '  untrimmed'}")
+    chosen = chain_choose(summary)
+    for key in ("r2_l_um", "gate_scale", "boost_scale", "spread_db"):
+        print(f"chain_{key} = {chosen[key]:g}")
+    print(f"chain_bandwidth_ghz = {chosen['bandwidth_hz'] / 1e9:.4f}")
+    print(f"chain_noise_uarms = {chosen['noise_a'] * 1e6:.4f}")
+    print(f"chain_peaking_db = {chosen['peaking_db']:.3f}")
+    return 0
+
+
 def run_all(jobs, folder, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: evaluate(job[0], job[1], folder), jobs))
@@ -400,7 +572,10 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--plot")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--chain", action="store_true", help="size the CTLE over the chain corners")
     args = parser.parse_args(argv)
+    if args.chain:
+        return chain_main(args)
     start = time.monotonic()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -451,7 +626,8 @@ def main(argv=None):
     print(f"current_tt_ma = {tt['current_a'] * 1e3:.4f}")
     print(f"current_pair_tt_ma = {(tt['current_a'] + tt['current_dummy_a']) * 1e3:.4f}")
     print(f"bandwidth_tt_ghz = {tt['bandwidth_hz'] / 1e9:.4f}")
-    print(f"bandwidth_slow_cold_ghz = {chosen['slow_cold']['bandwidth_hz'] / 1e9:.4f}")
+    for corner in SLOW_CORNERS:
+        print(f"bandwidth_{corner}_ghz = {chosen[corner]['bandwidth_hz'] / 1e9:.4f}")
     print(f"elapsed_s = {time.monotonic() - start:.0f}")
     return 0
 

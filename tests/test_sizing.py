@@ -16,7 +16,9 @@ def result(wn, rf, corner, snr, current=1.0e-3, bandwidth=1.5e9):
 def at_corners(wn, rf, snr_tt, snr_slow, snr_fast, current=1.0e-3, bandwidth_slow=1.5e9):
     return [result(wn, rf, "tt", snr_tt, current),
             result(wn, rf, "slow_cold", snr_slow, current / 4, bandwidth_slow),
-            result(wn, rf, "fast_hot", snr_fast, current * 2)]
+            result(wn, rf, "fast_hot", snr_fast, current * 2),
+            result(wn, rf, "slow_hot", snr_slow + 1, current / 3, bandwidth_slow * 1.05),
+            result(wn, rf, "fast_low_hot", snr_fast + 1, current)]
 
 
 # CHOICE
@@ -38,6 +40,15 @@ def test_choose_skips_high_current_and_narrow_bandwidth(flip):
     results = best + narrow + fair
     chosen = sizing.choose(results[::-1] if flip else results)
     assert chosen["tt"]["wn_um"] == 30
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_choose_skips_narrow_bandwidth_at_slow_hot(flip):
+    hot_narrow = at_corners(20, 1000, 40, 40, 40)
+    hot_narrow[3]["bandwidth_hz"] = 1.2e9
+    fair = at_corners(30, 1250, 20, 22, 21)
+    results = hot_narrow + fair
+    assert sizing.choose(results[::-1] if flip else results)["tt"]["wn_um"] == 30
 
 
 def test_choose_ignores_candidate_missing_a_corner():
@@ -205,3 +216,80 @@ def test_measure_missing_or_garbled_input_fails(tmp_path, broken):
         (tmp_path / broken).unlink()
     with pytest.raises((SizingError, ValueError, RuntimeError)):
         sizing.measure(Candidate(30, 90, 0.2, 1250), "tt", tmp_path, figures)
+
+
+# CHAIN OVER CORNERS
+
+CTLE = """.subckt ctle in out vdd vss
+XG2N sum hp vss vss sg13_lv_nmos w=4u l=0.3u ng=2
+XG2P sum hp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+XRN rep rep vss vss sg13_lv_nmos w=4u l=0.3u ng=2
+XRP rep rep vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+XR2 sum out vss rppd w=2u l=12u
+XFN sum vdd out vss sg13_lv_nmos w=4u l=0.5u ; gate on vdd
+XFP sum vss out vdd sg13_lv_pmos w=8u l=0.5u
+.ends ctle
+"""
+
+
+def test_chain_ctle_sets_each_size():
+    text = sizing.chain_ctle(CTLE, sizing.ChainCandidate(14.0, 1.25, 0.5))
+    assert "XR2 sum out vss rppd w=2u l=14u" in text
+    assert "XFN sum vdd out vss sg13_lv_nmos w=5u l=0.5u ; gate on vdd" in text
+    assert "XFP sum vss out vdd sg13_lv_pmos w=10u l=0.5u" in text
+    assert "XG2N sum hp vss vss sg13_lv_nmos w=2u l=0.3u" in text
+    assert "XRP rep rep vdd vdd sg13_lv_pmos w=4u l=0.3u" in text
+
+
+def test_chain_ctle_without_a_device_fails():
+    with pytest.raises(SizingError):
+        sizing.chain_ctle(CTLE.replace("XFP", "XFQ"), sizing.ChainCandidate(12.0, 1.0, 1.0))
+
+
+def chain_rows(r2, gate, boost, bandwidth, noise, zt_code4=60.0, zt=60.1, peaking=1.0, skip=()):
+    rows = []
+    for k, corner in enumerate(sizing.CHAIN_CORNERS):
+        if corner in skip:
+            continue
+        rows.append(dict(r2_l_um=r2, gate_scale=gate, boost_scale=boost, corner=corner, code=3,
+                         zt_code4_db=zt_code4 + 0.2 * k, zt_db=zt, peaking_db=peaking,
+                         bandwidth_hz=bandwidth + 0.1e9 * k, noise_a=noise - 0.01e-6 * k))
+    return rows
+
+
+def test_chain_summary_takes_worst_corner():
+    summary = sizing.chain_summary(chain_rows(12.0, 1.0, 1.0, 1.0e9, 0.55e-6))
+    assert len(summary) == 1
+    s = summary[0]
+    assert s["bandwidth_hz"] == pytest.approx(1.0e9)
+    assert s["noise_a"] == pytest.approx(0.55e-6)
+    assert s["spread_db"] == pytest.approx(0.2 * (len(sizing.CHAIN_CORNERS) - 1))
+    assert s["trimmed"]
+
+
+def test_chain_summary_drops_a_candidate_missing_a_corner():
+    rows = chain_rows(12.0, 1.0, 1.0, 1.0e9, 0.55e-6, skip=("slow_hot",))
+    assert sizing.chain_summary(rows) == []
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_chain_choose_balances_bandwidth_and_noise(flip):
+    # A has the widest bandwidth but misses the noise aim by more than B misses either
+    a = chain_rows(10.0, 1.0, 1.25, 1.3e9, 0.65e-6)
+    b = chain_rows(12.0, 1.0, 1.0, 1.05e9, 0.52e-6)
+    rows = b + a if flip else a + b
+    chosen = sizing.chain_choose(sizing.chain_summary(rows))
+    assert chosen["r2_l_um"] == 12.0
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_chain_choose_skips_an_untrimmed_candidate(flip):
+    best = chain_rows(10.0, 1.0, 1.0, 1.3e9, 0.4e-6, zt=60.8)
+    fair = chain_rows(14.0, 1.0, 1.0, 1.0e9, 0.55e-6)
+    rows = fair + best if flip else best + fair
+    assert sizing.chain_choose(sizing.chain_summary(rows))["r2_l_um"] == 14.0
+
+
+def test_chain_choose_with_nothing_trimmed_fails():
+    with pytest.raises(SizingError):
+        sizing.chain_choose(sizing.chain_summary(chain_rows(10.0, 1.0, 1.0, 1.3e9, 0.4e-6, zt=61.0)))
