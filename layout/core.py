@@ -3,8 +3,9 @@ import math
 import os
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import gdstk
 
@@ -29,50 +30,128 @@ PAD = 0.31                 # Metal1 landing of a Via1; its square just meets M1.
 STRAP = 0.26               # vertical Metal2 from a terminal to its track
 TRACK = 0.3                # horizontal Metal3 track in a channel
 SPINE = 0.3                # vertical Metal4 that joins one net's tracks
-RAIL_TRACK = 1.0           # vdd and vss carry the core's few mA
-RAIL_SPINE = 2.0
-METAL_GAP = 0.3            # between tracks, and between spines (0.24 beside wide metal)
+TRACK_GAP = 0.9            # three times M3.b: sidewall coupling falls with the gap
+END_GAP = 1.0              # between two tracks that share a slot end to end
+SPINE_GAP = 0.6
+M2_SPACE = 0.21
 CUT_PITCH = 0.48           # of via arrays, 0.29 um apart as in a large array
 STACK = 0.4                # Metal2 to Metal5 landing pads of a via stack
+RAIL_BAR = 0.6             # Metal2 rail along a tie line
+RAIL_SPINE = 2.0           # vdd and vss carry the core's few mA
 GAP = 0.6                  # between the outlines of neighbouring devices in a row
-CLEAR = 0.6                # between a row's top and the first track, and the last track and the next row
-TAP_GAP = 1.0              # between a tap strip and the devices above it
-TAP_OVERHANG = 1.2         # of a tap strip beyond the devices at each end
-FOLD = 26.0                # longest straight rppd segment, which halves the feedback row's height
-
-# A folded rppd gains one pair of heads at each joint: 0.4% on the 50 um feedback leg of w 1 um.
+CLEAR = 0.3                # between a row's edge and its channel's first track; only pads reach the edge
+ROW_GAP = 1.0              # between two rows with no channel between them
+TAP_GAP = 1.0              # between a row's tallest MOS and its tie strip
+TAP_LINE_GAP = 0.6         # between the nmos and pmos tie lines of one row
+WELL_GAP = 1.5             # between nmos and pmos devices in one row
+FOLD = 26.0                # longest straight rppd segment
+FOLD_BESIDE_INVERTER = 9.0 # no deeper than the CTLE's nmos
+HEAD = 0.135               # one rppd head as a length of body, rzspec / rsh at tt
+LVS_SLACK = 0.009          # LVS compares a resistor's length within 1%
 
 # FLOORPLAN
-# rows from bottom to top; the left half is the main path, the right half its mirror image
+# the left half is the main path, the right half its mirror image
 MAIN, DUMMY = ("XTM.", "XCM."), ("XTD.", "XCD.")
 PAIRED_NETS = {"in": "rep", "tm": "td", "cn": "cp"}
 RAILS = ("vdd", "vss")
 INVERTER = ("XTM.XMN", "XTM.XMP")
+INVERTER_FINGERS = 4       # in each unit of the interleaved inverters
+# nets whose capacitance does not matter: rails, trim bits and bias nodes
+QUIET = RAILS + ("t0", "t1", "t2", "XTM.tb0", "XTM.tb1", "XTM.tb2", "sg", "pg", "ss", "XCM.rep")
 
 
 @dataclass
 class Template:
     cell: gdstk.Cell
     box: tuple
-    terminals: list          # (role, x, y) of each Metal1 landing
+    terminals: list          # (role, x, y, side): side 1 on the top edge, -1 on the bottom edge
+    kind: str = ""           # nmos or pmos, which sets the tie strip
+    stripes: dict = field(default_factory=dict)   # terminal index -> (x0, x1, y) of its stripe's far end
 
 
 @dataclass
 class Unit:
     template: Template
     nets: dict               # role -> net
-    mirrored: bool = False
+    mirrored: bool = False   # reflected about the axis
     name: str = ""
+    flipped: bool = False    # upside down, its terminals facing the channel below
     x: float = 0.0
     y: float = 0.0
 
     def point(self, x, y):
-        return (self.x - x if self.mirrored else self.x + x, self.y + y)
+        return (self.x - x if self.mirrored else self.x + x, self.y - y if self.flipped else self.y + y)
 
     def box(self):
         x0, y0, x1, y1 = self.template.box
         a, b = self.point(x0, y0), self.point(x1, y1)
-        return (min(a[0], b[0]), a[1], max(a[0], b[0]), b[1])
+        return (min(a[0], b[0]), min(a[1], b[1]), max(a[0], b[0]), max(a[1], b[1]))
+
+    def extent(self):
+        x0, _, x1, _ = self.template.box
+        return (-x1, -x0) if self.mirrored else (x0, x1)
+
+    def height(self):
+        return self.template.box[3] - self.template.box[1]
+
+    def reference(self):
+        return gdstk.Reference(self.template.cell, (self.x, self.y), rotation=math.pi if self.mirrored else 0,
+                               x_reflection=self.mirrored != self.flipped)
+
+
+@dataclass
+class TieLine:
+    kind: str                # of the MOS it ties
+    rail: str
+    depth: float             # from the row's edge to the strips' near side
+    height: float
+    strips: list             # (x0, x1, template) under each run of like MOS
+    placed: list = field(default_factory=list)
+
+
+@dataclass
+class Row:
+    name: str
+    pairs: list              # (left units, right units) from the axis outward
+    flipped: bool = False
+    align: str = ""          # rows that share a tag share the widths of their columns
+    lines: list = field(default_factory=list)
+    edge: float = 0.0        # y of the side that faces the channel
+    depth: float = 0.0
+
+    def units(self):
+        return [u for left, right in self.pairs for u in left + right]
+
+
+class Terminal(NamedTuple):
+    net: str
+    x: float
+    channel: int             # channel c lies between rows c - 1 and c
+    side: int                # 1 when it comes from the row below the channel, -1 from the row above
+    unit: Unit = None
+    index: int = 0
+
+    def y(self):
+        return self.unit.point(*self.unit.template.terminals[self.index][1:3])[1]
+
+
+class Strap(NamedTuple):
+    net: str
+    x: float
+    y0: float
+    y1: float
+    side: int = 0            # as for its terminal
+    y_track: float = 0.0
+
+
+@dataclass
+class Track:
+    net: str
+    x0: float
+    x1: float
+    pull: float              # toward the row above when positive, the row below when negative
+    slot: int = -1
+    y: float = 0.0
 
 
 def snap(value):
@@ -147,6 +226,17 @@ def via1(cell, x, y):
     rect(cell, "Metal2", x - STRAP / 2, y - PAD / 2, x + STRAP / 2, y + PAD / 2)
 
 
+def lift(cell, x, y, inward):
+    """A terminal's via stack up to Metal4. Its Metal2 and Metal3 pads reach into the row (inward is -1 or 1)
+    for their least area, clear of the channel's first track."""
+    via1(cell, x, y)
+    y0, y1 = sorted((y - inward * PAD / 2, y + inward * (PAD / 2 + 0.27)))
+    rect(cell, "Metal2", x - STRAP / 2, y0, x + STRAP / 2, y1)
+    rect(cell, "Metal3", x - STRAP / 2, y0, x + STRAP / 2, y1)
+    square(cell, "Via2", x, y, CUT)
+    square(cell, "Via3", x, y, CUT)
+
+
 def stack(cell, x, y, bottom):
     """Vias from Metal5 (or Metal4, Metal3) down to a Metal2 landing."""
     layers = ["Metal2", "Metal3", "Metal4", "Metal5"]
@@ -155,6 +245,15 @@ def stack(cell, x, y, bottom):
         square(cell, layer, x, y, STACK)
     for cut in cuts[:layers.index(bottom)]:
         square(cell, cut, x, y, CUT)
+
+
+def cuts(cell, layer, x, y, x_size, y_size):
+    """An array of via cuts inside an overlap, 0.06 um in from its edges."""
+    columns = 1 + int((x_size - 0.12 - CUT) / CUT_PITCH + 1e-6)
+    rows = 1 + int((y_size - 0.12 - CUT) / CUT_PITCH + 1e-6)
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, layer, x + (column - (columns - 1) / 2) * CUT_PITCH, y + (row - (rows - 1) / 2) * CUT_PITCH, CUT)
 
 
 # DEVICE TEMPLATES
@@ -172,11 +271,12 @@ def mos_template(kit, kind, width, length, fingers):
     if len(gates) != fingers or len(stripes) != fingers + 1:
         raise RuntimeError(f"{name}: the PCell drew {len(gates)} gates and {len(stripes)} source/drain stripes")
 
-    terminals = []
+    terminals, ends = [], {}
     for index, stripe in enumerate(stripes):
         x = (stripe[0] + stripe[2]) / 2
         square(cell, "Metal1", x, top - PAD / 2, PAD)
-        terminals.append(("s" if index % 2 == 0 else "d", x, top - PAD / 2))
+        terminals.append(("s" if index % 2 == 0 else "d", x, top - PAD / 2, 1))
+        ends[index] = (stripe[0], stripe[2], stripe[1])
 
     # gate contact 0.22 um above the active (Cnt.e) and one strap pitch beyond the last stripe
     x_gate = terminals[-1][1] + 0.5
@@ -184,16 +284,17 @@ def mos_template(kit, kind, width, length, fingers):
     rect(cell, "GatPoly", gates[0][0], top + 0.15, x_gate + 0.15, top + 0.45)
     square(cell, "Cont", x_gate, y_gate, 0.16)
     square(cell, "Metal1", x_gate, y_gate, PAD)
-    terminals.append(("g", x_gate, y_gate))
-    return Template(cell, outline(cell), terminals)
+    terminals.append(("g", x_gate, y_gate, 1))
+    return Template(cell, outline(cell), terminals, kind, ends)
 
 
-def rppd_template(kit, width, length):
-    """An rppd as a chain of straight segments no longer than FOLD, joined head to head in Metal1."""
-    segments = max(1, -int(-length // FOLD))
-    name = f"rppd_w{width:g}_l{length:g}".replace(".", "p")
-    piece = f"rppd_w{width:g}_l{length / segments:g}".replace(".", "p")
-    pcell = kit.make(piece + "_pcell", "rppd", {"w": um(width * 1e-6), "l": um(snap(length / segments) * 1e-6)})
+def rppd_template(kit, width, length, segments, riser):
+    """An rppd as straight segments joined head to head in Metal1. An even count ends both heads on top;
+    the open bottom head of one segment either rises on Metal1 beside the body or stays a bottom terminal."""
+    piece = snap(length / segments)
+    name = f"rppd_w{width:g}_l{piece:g}_x{segments}{'' if riser else '_down'}".replace(".", "p")
+    pcell = kit.make(f"rppd_w{width:g}_l{piece:g}_pcell".replace(".", "p"), "rppd",
+                     {"w": um(width * 1e-6), "l": um(piece * 1e-6)})
     x0, _, x1, _ = outline(pcell)
     pitch = x1 - x0 + GAP
     bottom, top = boxes(pcell, "Metal1")[0], boxes(pcell, "Metal1")[-1]
@@ -204,18 +305,19 @@ def rppd_template(kit, width, length):
             head = bottom if index % 2 else top
             rect(cell, "Metal1", head[0] + (index - 1) * pitch, head[1], head[2] + index * pitch, head[3])
 
-    # the first segment's top head lands in place; an open bottom head lands beside its body
-    x_first = (top[0] + top[2]) / 2
-    square(cell, "Metal1", x_first, (top[1] + top[3]) / 2, PAD)
-    terminals = [("1", x_first, (top[1] + top[3]) / 2)]
+    x_first, y_top, y_bottom = (top[0] + top[2]) / 2, (top[1] + top[3]) / 2, (bottom[1] + bottom[3]) / 2
     last = (segments - 1) * pitch
+    terminals = [("1", x_first, y_top, 1)]
     if segments % 2 == 0:
-        terminals.append(("2", x_first + last, (top[1] + top[3]) / 2))
-    else:
+        terminals.append(("2", x_first + last, y_top, 1))
+    elif riser:
         x_side = last + x1 + 0.4
         rect(cell, "Metal1", bottom[2] + last - 0.1, bottom[1], x_side + PAD / 2, bottom[3])
-        terminals.append(("2", x_side, (bottom[1] + bottom[3]) / 2))
-    for _, x, y in terminals:
+        rect(cell, "Metal1", x_side - PAD / 2, bottom[1], x_side + PAD / 2, y_top + PAD / 2)
+        terminals.append(("2", x_side, y_top, 1))
+    else:
+        terminals.append(("2", x_first + last, y_bottom, -1))
+    for _, x, y, _ in terminals:
         square(cell, "Metal1", x, y, PAD)
     return Template(cell, outline(cell), terminals)
 
@@ -241,22 +343,19 @@ def cmim_template(kit, width, length):
     square(cell, "TopVia1", x_top, y_top, 0.42)
     square(cell, "Metal5", x_top, y_top, 0.62)
     stack(cell, x_top, y_top, "Metal5")
-    return Template(cell, outline(cell), [("bottom", x_bottom, y_bottom), ("top", x_top, y_top)])
+    return Template(cell, outline(cell), [("bottom", x_bottom, y_bottom, 1), ("top", x_top, y_top, 1)])
 
 
 def tap_template(kit, kind, length):
-    """A substrate (ptap1) or well (ntap1) tie strip, landed at both ends."""
+    """A substrate (ptap1) or well (ntap1) tie strip."""
     name = f"{kind}_{length:g}".replace(".", "p")
     height = "0.78u" if kind == "ptap1" else "1u"   # ntap1 1 um wide for NBL.a
     pcell = kit.make(name + "_pcell", kind, {"w": um(length * 1e-6), "l": height})
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell))
-    metal = boxes(pcell, "Metal1")[0]
-    y = (metal[1] + metal[3]) / 2
-    terminals = []
-    for x in (metal[0] + 0.3, metal[2] - 0.3):
-        terminals.append(("tap", x, y))
-    return Template(cell, outline(cell), terminals)
+    metal = boxes(pcell, "Metal1")
+    y0, y1 = min(b[1] for b in metal), max(b[3] for b in metal)
+    return Template(cell, outline(cell), [("tap", (metal[0][0] + metal[0][2]) / 2, (y0 + y1) / 2, 0)])
 
 
 # UNITS OF EACH DEVICE
@@ -265,23 +364,35 @@ def microns(device, key):
     return round(device.params[key] * 1e6, 4)
 
 
-def resistor_length(device):
-    return microns(device, "l")
+def resistor_segments(length, fold=FOLD):
+    return 1 if length <= fold else 2 * math.ceil(length / (2 * fold))
 
 
-def units(kit, device, split=False, mirrored=False):
-    """The PCells that draw one device: one for each m, or in a matched array one for each finger pair."""
+def resistor_length(device, segments=1):
+    """Drawn length of an rppd. Each joint of a folded one adds two heads, and their share leaves the body,
+    up to LVS_SLACK of it."""
+    length = microns(device, "l")
+    return round(length - min(2 * HEAD * (segments - 1), LVS_SLACK * length), 4)
+
+
+def units(kit, device, mirrored=False, per_unit=0, fold=FOLD):
+    """The PCells that draw one device: one for each m, or one for each group of per_unit fingers.
+    An rppd longer than fold is folded; terminal 2 of a shorter one rises beside it unless it is a rail."""
     copies = int(device.params.get("m", 1))
     nets = dict(device.nets)
     if device.kind == "rppd":
-        template = rppd_template(kit, microns(device, "w"), resistor_length(device))
+        segments = resistor_segments(microns(device, "l"), fold)
+        template = rppd_template(kit, microns(device, "w"), resistor_length(device, segments), segments,
+                                 nets["2"] not in RAILS)
     elif device.kind == "cap_cmim":
         template = cmim_template(kit, microns(device, "w"), microns(device, "l"))
     else:
         kind = "nmos" if device.kind.endswith("nmos") else "pmos"
         fingers = int(device.params.get("ng", 1))
+        per_unit = per_unit or fingers
+        if fingers % per_unit:
+            raise RuntimeError(f"{device.name}: {fingers} fingers do not split into units of {per_unit}")
         width, length = microns(device, "w"), microns(device, "l")
-        per_unit = fingers if not split else 2 if fingers % 2 == 0 else 1
         template = mos_template(kit, kind, width * per_unit / fingers, length, per_unit)
         copies *= fingers // per_unit
     return [Unit(template, dict(nets), mirrored, device.name) for _ in range(copies)]
@@ -303,138 +414,259 @@ def counterpart(name):
     return name
 
 
+def abba(count, right=False):
+    """Which device each unit place holds outward from the axis on one side: A B B A A B ... With places
+    in fours the right side takes the complement, B A A B, which keeps the common centroid, balances a
+    quadratic gradient too and makes the two devices' wiring mirror images of each other."""
+    places = ["AB"[(index + 1) // 2 % 2] for index in range(count)]
+    if right and count % 4 == 0:
+        places = ["B" if place == "A" else "A" for place in places]
+    return places
+
+
 def common_centroid(kit, main, copy):
-    """Finger pairs of two devices interleaved ABBA about the centre, a dummy finger at each end."""
-    a, b = units(kit, main, split=True), units(kit, copy, split=True)
-    order = []
-    for index in range(len(a)):
-        order += [a[index], b[index]] if index % 2 == 0 else [b[index], a[index]]
-    half = len(order) // 2
-    for unit in order[half:]:
+    """Units of two devices interleaved about the axis (see abba), a dummy finger at each end."""
+    a = units(kit, main, per_unit=INVERTER_FINGERS)
+    b = units(kit, copy, per_unit=INVERTER_FINGERS)
+    if len(a) % 2:
+        raise RuntimeError(f"{main.name}: an odd number of units cannot sit on both sides of the axis")
+    half = len(a) // 2
+    left = {"A": iter(a[:half]), "B": iter(b[:half])}
+    right = {"A": iter(a[half:]), "B": iter(b[half:])}
+    pairs = []
+    for near, far in zip(abba(len(a)), abba(len(a), right=True)):
+        unit = next(right[far])
         unit.mirrored = True
-    return [dummy(kit, main, False)] + order[:half], order[half:] + [dummy(kit, main, True)]
+        pairs.append(([next(left[near])], [unit]))
+    pairs.append(([dummy(kit, main, False)], [dummy(kit, main, True)]))
+    return pairs
 
 
-def mirrored_halves(kit, by_name, left):
-    """The main devices on the left, their counterparts mirrored in the same order on the right."""
-    placed, right = [], []
-    for device in left:
-        placed += units(kit, device)
-    for device in reversed(left):
-        right += units(kit, by_name[counterpart(device.name)], mirrored=True)
-    return placed, right
-
-
-def interleaved_legs(kit, by_name, legs):
-    """Resistor legs alternating main and dummy outward from the axis, each leg's pair mirrored."""
-    left, right = [], []
-    for index, leg in enumerate(legs):
+def interleaved_legs(kit, by_name, legs, fold=FOLD):
+    """Resistor legs (index, device) alternating main and dummy outward from the axis, each leg's pair mirrored."""
+    pairs = []
+    for index, leg in legs:
         copy = by_name[counterpart(leg.name)]
         near, far = (leg, copy) if index % 2 == 0 else (copy, leg)
-        left = units(kit, near) + left
-        right = right + units(kit, far, mirrored=True)
-    return left, right
+        pairs.append((units(kit, near, fold=fold), units(kit, far, mirrored=True, fold=fold)))
+    return pairs
 
 
 def floorplan(kit, devices):
-    """Rows from bottom to top, each a pair of unit lists left and right of the axis."""
+    """Rows from bottom to top, each a list of unit pairs mirrored about the axis."""
     by_name = {d.name: d for d in devices}
-    placed = set()
+    taken = set()
 
-    def take(test):
-        chosen = [d for d in devices if d.name not in placed and test(d)]
-        for device in chosen:
-            placed.update({device.name, counterpart(device.name)})
-        return chosen
+    def take(name):
+        if name not in by_name or name in taken:
+            return None
+        taken.add(name)
+        return by_name[name]
 
-    def main_side(prefix, kind, test=lambda d: True):
-        return take(lambda d: d.name.startswith(prefix) and d.kind.endswith(kind) and test(d)
-                    and counterpart(d.name) in by_name)
+    def mirrored(*names, turned=()):
+        """Each main-path device with its counterpart mirrored; those named in turned are reflected."""
+        pairs = []
+        for name in names:
+            main, copy = take(name), take(counterpart(name))
+            if main is None or copy is None:
+                continue
+            reflect = name in turned
+            for left, right in zip(units(kit, main, reflect), units(kit, copy, not reflect)):
+                pairs.append(([left], [right]))
+        return pairs
+
+    def alone(devices, mirror=False):
+        return [u for device in devices if take(device.name) for u in units(kit, device, mirror)]
 
     def core(kind, net=None):
-        return take(lambda d: "." not in d.name and d.kind.endswith(kind) and (net is None or net in d.nets.values()))
+        return [d for d in devices if "." not in d.name and d.kind.endswith(kind)
+                and (net is None or net in d.nets.values())]
 
-    def drawn(chosen, mirrored=False):
-        return [u for d in chosen for u in units(kit, d, mirrored=mirrored)]
+    # FEEDBACK LEGS, SINK, PEDESTAL AND INPUT REPLICA
+    # the trim legs' heads face the trim row's channel, where in and rep take the lowest tracks
+    legs = list(enumerate(d for d in devices if d.name.startswith("XTM.") and d.kind == "rppd"))
+    for _, leg in legs:
+        taken.update({leg.name, counterpart(leg.name)})
+    fixed = [(index, leg) for index, leg in legs if "tm" in leg.nets.values()]
+    feedback = interleaved_legs(kit, by_name, [leg for leg in legs if leg not in fixed])
+    feedback.append((alone(core("nmos", "in") + core("rppd")), alone(core("nmos", "rep"), True)))
+    replica = sorted(core("cap_cmim"), key=lambda d: d.params["w"])
+    feedback.append(([], alone(replica, True)))
+    rows = [Row("feedback", feedback)]
 
-    # the feedback legs at the bottom, so the input spines pass only the inverter rows,
-    # with the replica capacitors beside the dummy legs
-    left, right = interleaved_legs(kit, by_name, main_side("XTM.", "rppd"))
-    rows = [("feedback", left, right + drawn(core("cap_cmim"), True))]
+    # TRIM GATES
+    # nmos nearest the axis, the gates of the legs across it first
+    trims = ("XSN0", "XSN2", "XSN1", "XSP0", "XSP2", "XSP1", "XIP0", "XIP1", "XIP2", "XIN0", "XIN1", "XIN2")
+    rows.append(Row("trim", mirrored(*["XTM." + name for name in trims]), flipped=True))
 
-    # the sink and pedestal close the two ends of the nmos inverter row
-    sink, pedestal = drawn(core("rppd") + core("nmos", "in")), drawn(core("nmos", "rep"), True)
-    for name in INVERTER:
-        if name in by_name:
-            device = take(lambda d: d.name == name)[0]
-            left, right = common_centroid(kit, device, by_name[counterpart(name)])
-            if device.kind.endswith("nmos"):
-                left, right, sink, pedestal = sink + left, right + pedestal, [], []
-            rows.append((name, left, right))
-    rows.append(("sink", sink, pedestal))
+    # INVERTERS AND CTLE
+    # Both rows face one channel. The fixed leg, on the output, is folded beside the nmos; the CTLE's
+    # nmos and pmos stand in columns, so their straps meet the same tracks.
+    nmos = common_centroid(kit, take(INVERTER[0]), take(counterpart(INVERTER[0])))
+    pmos = common_centroid(kit, take(INVERTER[1]), take(counterpart(INVERTER[1])))
+    nmos += interleaved_legs(kit, by_name, fixed, fold=FOLD_BESIDE_INVERTER)
+    nmos += [([], [])] * (len(pmos) - len(nmos) - 1)
+    nmos += mirrored("XCM.XRN", "XCM.XRHP")           # under the pmos dummy finger and C_hp
 
-    rows.append(("trim_n", *mirrored_halves(kit, by_name, main_side("XTM.", "nmos"))))
-    rows.append(("trim_p", *mirrored_halves(kit, by_name, main_side("XTM.", "pmos"))))
-    rows.append(("ctle_caps", *mirrored_halves(kit, by_name, main_side("XCM.", "cap_cmim"))))
-    rows.append(("ctle_n", *mirrored_halves(kit, by_name, main_side("XCM.", "rppd") + main_side("XCM.", "nmos"))))
-    rows.append(("ctle_p", *mirrored_halves(kit, by_name, main_side("XCM.", "pmos"))))
+    # the feedback gates' ties cross the channel in opposite directions, so one gate is reflected aside
+    nmos += mirrored("XCM.XG1N", "XCM.XG2N", "XCM.XFN", turned=("XCM.XFN",)) + [([], [])]   # R_2's column
+    nmos += mirrored("XCM.XTN")
+    pmos += mirrored("XCM.XCHP", "XCM.XG1P", "XCM.XG2P", "XCM.XFP", "XCM.XR2", "XCM.XTP", "XCM.XRP",
+                     "XCM.XCREP", turned=("XCM.XR2",))
+    rows.append(Row("nmos", nmos, align="inverter"))
+    rows.append(Row("pmos", pmos, flipped=True, align="inverter"))
 
-    # anything the rows above do not name, one row for each kind
-    for kind in ("nmos", "pmos", "rppd", "cap_cmim"):
-        rest = take(lambda d: d.kind.endswith(kind))
-        rows.append(("other " + kind, drawn(rest), []))
-    return [row for row in rows if row[1] or row[2]]
+    rest = [d.name for d in devices if d.name not in taken]
+    if rest:
+        raise RuntimeError("the floorplan places no " + ", ".join(rest))
+    return rows
 
 
 # PLACEMENT
 
-def place_row(kit, cell, left, right, bottom):
-    """Places a row top-aligned above bottom, packed outward from the axis, with a tie strip under MOS."""
-    row = left + right
-    height = max(u.template.box[3] - u.template.box[1] for u in row)
-    kinds = {u.template.cell.name.split("_")[0] for u in row}
-    if {"nmos", "pmos"} <= kinds:
-        raise RuntimeError("a row holds both nmos and pmos")
-    tap = "ntap1" if "pmos" in kinds else "ptap1" if "nmos" in kinds else ""
-    x_left = -GAP / 2 - sum(u.template.box[2] - u.template.box[0] + GAP for u in left) + GAP
-    x_right = GAP / 2 + sum(u.template.box[2] - u.template.box[0] + GAP for u in right) - GAP
-    if not left:
-        x_left = GAP / 2
-    if not right:
-        x_right = -GAP / 2
-    strip = None
-    if tap:
-        length = x_right - x_left + 2 * TAP_OVERHANG
-        strip = Unit(tap_template(kit, tap, length), {"tap": "vdd" if tap == "ntap1" else "vss"}, name=tap)
-        strip.x = x_left - TAP_OVERHANG - strip.template.box[0]
-        strip.y = bottom - strip.template.box[1]
-        bottom = strip.box()[3] + TAP_GAP
-    top = bottom + height
-    x = x_left
-    for unit in row:
-        x0, _, x1, y1 = unit.template.box
-        unit.x = x + x1 if unit.mirrored else x - x0
-        unit.y = top - y1
-        x += x1 - x0 + GAP
-        if unit is row[len(left) - 1]:
-            x = GAP / 2
-    placed = row + ([strip] if strip else [])
-    for unit in placed:
-        cell.add(gdstk.Reference(unit.template.cell, (unit.x, unit.y),
-                                 rotation=math.pi if unit.mirrored else 0, x_reflection=unit.mirrored))
-        for role, x, y in unit.template.terminals:
-            via1(cell, *unit.point(x, y))
-    # one well and one pSD over a pmos row; the pSD stops where the PCells' own does, 0.3 um past the
-    # active, and fills the gaps between devices that would otherwise be pSD.b notches
-    if tap == "ntap1":
-        outlines = [u.box() for u in placed]
-        rect(cell, "NWell", min(b[0] for b in outlines), strip.box()[1], max(b[2] for b in outlines), top)
-        outlines = [u.box() for u in row]
-        rect(cell, "pSD", min(b[0] for b in outlines) + 0.1, bottom - 0.1, max(b[2] for b in outlines) - 0.1, top - 0.155)
-    return placed, top
+def group_width(group):
+    return sum(u.extent()[1] - u.extent()[0] for u in group) + GAP * max(0, len(group) - 1)
 
 
-# WIRING
+def mos_kind(group, outer):
+    if not group:
+        return ""
+    return (group[-1] if outer else group[0]).template.kind
+
+
+def place_columns(rows):
+    """x of every unit: pairs packed outward from the axis, an aligned group of rows sharing column widths."""
+    widths = {}
+    for row in rows:
+        for index, (left, right) in enumerate(row.pairs):
+            key = (row.align or row.name, index)
+            widths[key] = max(widths.get(key, 0.0), group_width(left), group_width(right))
+    for row in rows:
+        cursor, previous = GAP / 2, ("", "")
+        for index, (left, right) in enumerate(row.pairs):
+            inner = (mos_kind(left, False), mos_kind(right, False))
+            if any(a and b and a != b for a, b in zip(previous, inner)):
+                cursor += WELL_GAP - GAP
+            position = cursor
+            for unit in left:
+                lo, hi = unit.extent()
+                unit.x = -position - hi
+                position += hi - lo + GAP
+            position = cursor
+            for unit in right:
+                lo, hi = unit.extent()
+                unit.x = position - lo
+                position += hi - lo + GAP
+            width = widths[(row.align or row.name, index)]
+            if width:
+                cursor += width + GAP
+                previous = (mos_kind(left, True) or previous[0], mos_kind(right, True) or previous[1])
+
+
+def tie_lines(kit, row):
+    """Tie strips under each run of like MOS, a line of them for each kind, beyond the row's tallest MOS."""
+    mos = [u for u in row.units() if u.template.kind]
+    if not mos:
+        return []
+    depth = max(u.height() for u in mos) + TAP_GAP
+    ordered = sorted(row.units(), key=lambda u: u.x + u.extent()[0])
+    lines = []
+    for kind in ("nmos", "pmos"):
+        if not any(u.template.kind == kind for u in mos):
+            continue
+        runs, run = [], []
+        for unit in ordered + [None]:
+            if unit is not None and unit.template.kind == kind:
+                run.append(unit)
+                continue
+            if run:
+                runs.append((min(u.x + u.extent()[0] for u in run), max(u.x + u.extent()[1] for u in run)))
+            run = []
+        tap = "ptap1" if kind == "nmos" else "ntap1"
+        strips = [(x0, x1, tap_template(kit, tap, round(x1 - x0, 2))) for x0, x1 in runs]
+        height = strips[0][2].box[3] - strips[0][2].box[1]
+        lines.append(TieLine(kind, "vss" if kind == "nmos" else "vdd", depth, height, strips))
+        depth += height + TAP_LINE_GAP
+    return lines
+
+
+def row_depth(row):
+    return max([u.height() for u in row.units()] + [line.depth + line.height for line in row.lines])
+
+
+def line_y(row, rail):
+    """Centre of the Metal1 of a row's tie line on a rail."""
+    line = next(line for line in row.lines if line.rail == rail)
+    template = line.strips[0][2]
+    middle = line.depth + template.box[3] - template.terminals[0][2]
+    return row.edge + middle if row.flipped else row.edge - middle
+
+
+def place_row(cell, row):
+    """Units aligned on the row's edge, then the tie strips, and a well and pSD over each pmos run."""
+    for unit in row.units():
+        unit.flipped = row.flipped
+        unit.y = row.edge + unit.template.box[3] if row.flipped else row.edge - unit.template.box[3]
+        cell.add(unit.reference())
+
+    for line in row.lines:
+        for x0, x1, template in line.strips:
+            strip = Unit(template, {}, flipped=row.flipped, name=template.cell.name)
+            strip.x = snap((x0 + x1 - template.box[0] - template.box[2]) / 2)
+            reach = line.depth + template.box[3]
+            strip.y = row.edge + reach if row.flipped else row.edge - reach
+            cell.add(strip.reference())
+            line.placed.append(strip)
+
+        # the pSD stops where the PCells' own does, 0.3 um past the active, and fills the gaps between
+        # devices that would otherwise be pSD.b notches
+        if line.kind != "pmos":
+            continue
+        for strip in line.placed:
+            a = strip.box()
+            run = [u for u in row.units() if u.template.kind == "pmos" and a[0] - 0.01 <= u.box()[0] <= a[2]]
+            b = [u.box() for u in run]
+            far = a[3] if row.flipped else a[1]
+            rect(cell, "NWell", min([a[0]] + [c[0] for c in b]), min(far, row.edge),
+                 max([a[2]] + [c[2] for c in b]), max(far, row.edge))
+            sign = 1 if row.flipped else -1
+            inner, outer = row.edge + sign * 0.155, row.edge + sign * (max(u.height() for u in run) + 0.1)
+            rect(cell, "pSD", min(c[0] for c in b) + 0.1, min(inner, outer), max(c[2] for c in b) - 0.1,
+                 max(inner, outer))
+
+
+def tied(row, unit, index):
+    """Whether a terminal reaches its rail's tie line on Metal1: a source on its own strip's rail, a bottom
+    terminal over a tie line, or the gate of a dummy."""
+    role, _, _, side = unit.template.terminals[index]
+    net = unit.nets[role]
+    line = next((line for line in row.lines if line.rail == net), None)
+    if line is None:
+        return False
+    if index in unit.template.stripes:
+        return unit.template.kind == line.kind
+    return side == -1 or (role == "g" and unit.nets.get("s") == unit.nets.get("d") == net)
+
+
+def tie(cell, row, unit, index):
+    role, x, y, _ = unit.template.terminals[index]
+    y_line = line_y(row, unit.nets[role])
+    if index in unit.template.stripes:
+        x0, x1, y_far = unit.template.stripes[index]
+        (a, y0), (b, _) = unit.point(x0, y_far), unit.point(x1, y_far)
+        rect(cell, "Metal1", min(a, b), min(y0, y_line), max(a, b), max(y0, y_line))
+    elif role == "g":
+        # a dummy's gate joins its last stripe, which is tied already
+        _, x_last, y_last, _ = unit.template.terminals[max(unit.template.stripes)]
+        (a, c), (b, d) = unit.point(x_last - PAD / 2, y_last - PAD / 2), unit.point(x + PAD / 2, y + PAD / 2)
+        rect(cell, "Metal1", min(a, b), min(c, d), max(a, b), max(c, d))
+    else:
+        x_point, y_point = unit.point(x, y)
+        rect(cell, "Metal1", x_point - PAD / 2, min(y_point, y_line), x_point + PAD / 2, max(y_point, y_line))
+        via1(cell, x_point, y_line)
+
+
+# CHANNELS AND TRACKS
 
 def mirror_name(net):
     """The main path's name of a net: in for rep, XTM.f0 for XTD.f0, vdd for vdd."""
@@ -448,161 +680,409 @@ def mirror_name(net):
 
 
 def mirror_copy(net):
-    return PAIRED_NETS.get(net, counterpart(net))
+    """The other half's name of a net: rep for in, in for rep, XTD.f0 for XTM.f0, vdd for vdd."""
+    for main, copy in list(PAIRED_NETS.items()) + list(zip(MAIN, DUMMY)):
+        for this, other in ((main, copy), (copy, main)):
+            if net == this or (this.endswith(".") and net.startswith(this)):
+                return other + net[len(this):]
+    return net
 
 
-def sides(net, xs, half_width):
-    """-1 for a spine on the left, 1 on the right, both for a net that the two halves share."""
-    if net in PAIRED_NETS or net.startswith(MAIN):
-        return (-1,)
-    if mirror_name(net) != net:
-        return (1,)
-    mean = sum(xs) / len(xs)
-    if abs(mean) < 0.25 * half_width:
-        return (-1, 1)
-    return (-1,) if mean < 0 else (1,)
+def quiet(net):
+    return mirror_name(net) in QUIET
 
 
-def width(net, rail, signal):
-    return rail if net in RAILS else signal
+def terminals_of(rows):
+    """Every terminal that a channel must reach, and those tied to a tie line on Metal1 (row, unit, index)."""
+    found, ties = [], []
+    for number, row in enumerate(rows):
+        for unit in row.units():
+            for index, (role, x, _, side) in enumerate(unit.template.terminals):
+                if tied(row, unit, index):
+                    ties.append((row, unit, index))
+                    continue
+                facing = -side if row.flipped else side
+                x_point = unit.x - x if unit.mirrored else unit.x + x
+                found.append(Terminal(unit.nets[role], x_point, number + 1 if facing == 1 else number, facing,
+                                      unit, index))
+    return found, ties
 
 
-def track_order(nets):
-    """Each main net mirrored by its copy about the middle, between two tracks of each rail; other shared nets below.
-
-    The second rail track shields the pairs from the row above and gives the outer net of each
-    half a rail beside it, so the main and dummy nets see the same capacitance to vdd and vss."""
-    mains = sorted(n for n in nets if (n in PAIRED_NETS or n.startswith(MAIN)) and mirror_copy(n) in nets)
-    copies = [mirror_copy(n) for n in mains]
-    rails = [n for n in RAILS if n in nets]
-    shared = sorted(n for n in nets if n not in mains + copies + rails)
-    if not mains:
-        return shared + rails
-    return shared + rails + mains[::-1] + copies + rails[::-1]
+def blocked_by_caps(row):
+    """Metal4 keeps off a MIM capacitor: its plate stacks carry Metal4 pads, and its bottom plate would couple."""
+    spans = []
+    for unit in row.units():
+        if unit.template.cell.name.startswith("cmim"):
+            x0, _, x1, _ = unit.box()
+            spans.append((x0 - SPINE_GAP, x1 + SPINE_GAP))
+    return spans
 
 
-def channel(placed, top):
-    """The terminals of a placed row, the centres of each net's tracks above it, and the next row's bottom."""
-    terminals = [(u.nets[role], *u.point(x, y)) for u in placed for role, x, y in u.template.terminals]
-    y, y_tracks = top + CLEAR, {}
-    for net in track_order({net for net, _, _ in terminals}):
-        y_tracks.setdefault(net, []).append(y + width(net, RAIL_TRACK, TRACK) / 2)
-        y += width(net, RAIL_TRACK, TRACK) + METAL_GAP
-    return terminals, y_tracks, y - METAL_GAP + CLEAR
+def free_column(preferred, blocked, width=SPINE):
+    """The x nearest the preferred one, on the grid, clear of every blocked (x0, x1) span."""
+    for step in range(4000):
+        for sign in (1, -1):
+            x = snap(preferred + sign * step * 0.05)
+            if all(x1 <= x - width / 2 or x0 >= x + width / 2 for x0, x1 in blocked):
+                return x
+    raise RuntimeError(f"no free column near x {preferred:.2f}")
 
 
-def cuts(cell, layer, x, y, x_size, y_size):
-    """An array of via cuts inside an overlap, 0.06 um in from its edges."""
-    columns = 1 + int((x_size - 0.12 - CUT) / CUT_PITCH + 1e-6)
-    rows = 1 + int((y_size - 0.12 - CUT) / CUT_PITCH + 1e-6)
-    for column in range(columns):
-        for row in range(rows):
-            square(cell, layer, x + (column - (columns - 1) / 2) * CUT_PITCH, y + (row - (rows - 1) / 2) * CUT_PITCH, CUT)
+def preferred_column(spans, xs):
+    """The x that keeps the tracks shortest: inside every (x0, x1) span if they overlap, near the middle
+    of the terminals xs, else the median end of the spans."""
+    low, high = max(s[0] for s in spans), min(s[1] for s in spans)
+    if low <= high:
+        return min(max(sum(xs) / len(xs), low), high)
+    ends = sorted(v for s in spans for v in s)
+    return ends[len(ends) // 2]
 
 
-def spine_columns(channels, extents):
-    """Places each spine just outside the rows it passes, clear of the spines beside it."""
-    where = {}
-    for index, (_, y_tracks, _) in enumerate(channels):
-        for net in y_tracks:
-            where.setdefault(net, []).append(index)
-    spine_nets = [net for net, found in where.items() if len(found) > 1]
-    spans = {}
-    for net in spine_nets:
-        first, last = spans.get(mirror_name(net), (len(channels), -1))
-        spans[mirror_name(net)] = (min(first, where[net][0]), max(last, where[net][-1]))
-
-    # the inputs first, then the shortest spines nearest the rows
-    offsets, taken = {}, []
-    for key in sorted(spans, key=lambda k: (k not in PAIRED_NETS, spans[k][1] - spans[k][0], k)):
-        first, last = spans[key]
-        half = width(key, RAIL_SPINE, SPINE) / 2
-        offset = max(extents[row] for row in range(first + 1, last + 1)) + 1.0 + half
-        while True:
-            near = [x + w for a, b, x, w in taken
-                    if a <= last and first <= b and abs(offset - x) < w + half + METAL_GAP - 0.001]
-            if not near:
-                break
-            offset = max(near) + METAL_GAP + half
-        taken.append((first, last, offset, half))
-        offsets[key] = offset
-
-    spines = {}
-    for net in spine_nets:
-        xs = [x for terminals, _, _ in channels for n, x, _ in terminals if n == net]
-        spines[net] = [sign * offsets[mirror_name(net)] for sign in sides(net, xs, max(extents))]
+def spine_columns(rows, terminals):
+    """A Metal4 spine for each net found in several channels: net -> (x, first channel, last channel).
+    A main net's copy takes the mirrored column."""
+    channels = {}
+    for terminal in terminals:
+        channels.setdefault(terminal.net, set()).add(terminal.channel)
+    spines, placed = {}, []
+    for net in sorted(channels, key=lambda n: (mirror_name(n) != n, n)):
+        if len(channels[net]) < 2 or net in RAILS or net in spines:
+            continue
+        first, last = min(channels[net]), max(channels[net])
+        spans = [(min(t.x for t in terminals if t.net == net and t.channel == c),
+                  max(t.x for t in terminals if t.net == net and t.channel == c)) for c in sorted(channels[net])]
+        blocked = [(x - SPINE / 2 - SPINE_GAP, x + SPINE / 2 + SPINE_GAP) for x, a, b in placed
+                   if a <= last and first <= b]
+        for row in rows[first:last]:
+            blocked += blocked_by_caps(row)
+        copy = mirror_copy(net)
+        if copy != net and copy in channels:
+            blocked += [(-x1, -x0) for x0, x1 in blocked] + [(-SPINE - SPINE_GAP / 2, SPINE + SPINE_GAP / 2)]
+        x = free_column(preferred_column(spans, [t.x for t in terminals if t.net == net]), blocked)
+        spines[net] = (x, first, last)
+        placed.append((x, first, last))
+        if copy != net and copy in channels:
+            spines[copy] = (-x, first, last)
+            placed.append((-x, first, last))
     return spines
 
 
-def wire(cell, rows, channels, ports):
-    extents = [max(max(-u.box()[0], u.box()[2]) for u in placed) for placed in rows]
-    spines = spine_columns(channels, extents)
+def rail_drops(rows, terminals, spines):
+    """Rail terminals in a channel that drop straight through the channel and the row across it on Metal4,
+    to that row's tie line of their rail: (terminal, row). The others keep a track to the rail spines."""
+    drops = []
+    for terminal in terminals:
+        if terminal.net not in RAILS:
+            continue
+        row = terminal.channel if terminal.side == 1 else terminal.channel - 1
+        if not 0 <= row < len(rows) or not any(line.rail == terminal.net for line in rows[row].lines):
+            continue
+        low, high = min(terminal.channel, row), max(terminal.channel, row + 1)
+        blocked = [(x - SPINE - SPINE_GAP / 2, x + SPINE + SPINE_GAP / 2) for x, first, last in spines.values()
+                   if first <= high and low <= last]
+        blocked += [(t.x - SPINE - SPINE_GAP / 2, t.x + SPINE + SPINE_GAP / 2) for t, _ in drops
+                    if t.channel == terminal.channel]
+        blocked += blocked_by_caps(rows[row])
+        if all(b <= terminal.x or a >= terminal.x for a, b in blocked):
+            drops.append((terminal, row))
+    return drops
 
-    # a strap from every terminal up to its net's first track, and each track out to its spines
-    for terminals, y_tracks, _ in channels:
-        reach = {}
-        for net, x, y in terminals:
-            half = width(net, RAIL_TRACK, TRACK) / 2
-            rect(cell, "Metal2", x - STRAP / 2, y - PAD / 2, x + STRAP / 2, y_tracks[net][0] + half)
-            cuts(cell, "Via2", x, y_tracks[net][0], STRAP, 2 * half)
-            reach.setdefault(net, []).extend([x - 0.2, x + 0.2])
-        for net, ys in y_tracks.items():
-            if len(ys) > 1 and net not in spines:
-                raise RuntimeError(f"the second track of {net} has no spine to join it")
-            half = width(net, RAIL_TRACK, TRACK) / 2
-            spine = width(net, RAIL_SPINE, SPINE)
-            span = reach[net] + [x + sign * spine / 2 for x in spines.get(net, []) for sign in (-1, 1)]
-            x0, x1 = min(span), max(span)
-            if x1 - x0 < 0.6:
-                x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
-            for y_track in ys:
-                rect(cell, "Metal3", x0, y_track - half, x1, y_track + half)
-                for x in spines.get(net, []):
-                    cuts(cell, "Via3", x, y_track, spine, 2 * half)
 
-    for net, columns in spines.items():
-        half, spine = width(net, RAIL_TRACK, TRACK) / 2, width(net, RAIL_SPINE, SPINE)
-        ys = [y for _, y_tracks, _ in channels for y in y_tracks.get(net, [])]
-        for x in columns:
-            rect(cell, "Metal4", x - spine / 2, min(ys) - half, x + spine / 2, max(ys) + half)
+def widen(x0, x1, least=0.6):
+    if x1 - x0 < least:
+        middle = (x0 + x1) / 2
+        return middle - least / 2, middle + least / 2
+    return x0, x1
 
-    # port labels on the top end of a spine, or on the track of a port with one channel
-    for port in ports:
-        found = [(terminals, y_tracks) for terminals, y_tracks, _ in channels if port in y_tracks]
-        if not found:
-            raise RuntimeError(f"port {port} has no terminal in the layout")
-        y_half = width(port, RAIL_TRACK, TRACK) / 2
-        if port in spines:
-            x, y = spines[port][0], max(y for _, y_tracks in found for y in y_tracks[port])
-            layer, x_half = "Metal4", width(port, RAIL_SPINE, SPINE) / 2
+
+def channel_tracks(terminals, spines, channel, rails_x):
+    """The tracks of one channel: each net from its first to its last terminal or spine; a rail from its
+    terminals on each side out to that side's rail spine. A track is pulled toward the row with more of
+    its terminals, a quiet net's far less."""
+    tracks = []
+    for net in sorted({t.net for t in terminals if t.channel == channel}):
+        mine = [t for t in terminals if t.net == net and t.channel == channel]
+        weight = 0.1 if quiet(net) else 1.0
+        if net in RAILS:
+            for sign in (-1, 1):
+                xs = [t.x for t in mine if t.x * sign > 0]
+                if xs:
+                    xs.append(sign * (rails_x[net] + RAIL_SPINE / 2))
+                    pull = -weight * sum(t.side for t in mine if t.x * sign > 0)
+                    tracks.append(Track(net, *widen(min(xs) - STRAP / 2, max(xs) + STRAP / 2), pull))
+            continue
+        xs = [t.x for t in mine]
+        pull = -sum(t.side for t in mine)
+        if net in spines:
+            x, first, last = spines[net]
+            xs += [x - SPINE / 2, x + SPINE / 2]
+            pull += (channel < last) - (channel > first)
+        tracks.append(Track(net, *widen(min(xs) - STRAP / 2, max(xs) + STRAP / 2), weight * pull))
+    return tracks
+
+
+def overlapping(a, b, gap=END_GAP):
+    return a.x0 < b.x1 + gap and b.x0 < a.x1 + gap
+
+
+def mirrored_track(track, tracks):
+    for other in tracks:
+        if (other.net == mirror_copy(track.net) and abs(other.x0 + track.x1) < 0.01
+                and abs(other.x1 + track.x0) < 0.01):
+            return other
+    return None
+
+
+def stack_tracks(tracks):
+    """Slots from the bottom of a channel. Tracks pulled down fill slots from the bottom and those pulled
+    up from the top, the strongest pull nearest its row. Each takes the first slot with room for it, and
+    a net and its mirror copy share a slot unless they overlap. Returns the number of slots."""
+    stacks = ([], [])
+    for up in (False, True):
+        slots = stacks[up]
+        for track in sorted((t for t in tracks if (t.pull > 0) == up), key=lambda t: (-abs(t.pull), t.x0 > 0, t.net)):
+            if track.slot >= 0:
+                continue
+            other = mirrored_track(track, tracks)
+            together = [track] if other in (None, track) or other.slot >= 0 else [track, other]
+            groups = [together] if len(together) == 1 or not overlapping(*together) else [[t] for t in together]
+            used = []
+            for group in groups:
+                chosen = next((s for s in range(len(slots)) if s not in used
+                               and not any(overlapping(t, o) for t in group for o in slots[s])), None)
+                if chosen is None:
+                    slots.append([])
+                    chosen = len(slots) - 1
+                used.append(chosen)
+                slots[chosen] += group
+                for member in group:
+                    member.slot = chosen
+    ordered = stacks[0] + stacks[1][::-1]
+
+    # neighbouring slots with room for each other's tracks become one
+    index = 0
+    while index < len(ordered) - 1:
+        if any(overlapping(a, b) for a in ordered[index] for b in ordered[index + 1]):
+            index += 1
         else:
-            terminals, y_tracks = found[0]
-            x, y = min(x for n, x, _ in terminals if n == port), y_tracks[port][0]
-            layer, x_half = "Metal3", 0.2
+            ordered[index] += ordered.pop(index + 1)
+    for index, slot in enumerate(ordered):
+        for track in slot:
+            track.slot = index
+    return len(ordered)
+
+
+def touching(a, b, width=STRAP):
+    """Two vertical straps of different nets closer than the metal space."""
+    return (a.net != b.net and abs(a.x - b.x) < width + M2_SPACE
+            and a.y0 < b.y1 + M2_SPACE and b.y0 < a.y1 + M2_SPACE)
+
+
+def lift_straps(straps, columns):
+    """Straps to draw on Metal4. While two nets' Metal2 straps would touch, the strap in most such pairs
+    (one from the row above before one from below) goes up a via stack and along Metal4 instead, if no
+    Metal4 column or other lifted strap is near."""
+    lifted = []
+    while True:
+        pairs = [(a, b) for index, a in enumerate(straps) for b in straps[index + 1:]
+                 if a not in lifted and b not in lifted and touching(a, b)]
+        if not pairs:
+            return lifted
+        count = {}
+        for strap in (s for pair in pairs for s in pair):
+            count[strap] = count.get(strap, 0) + 1
+        for candidate in sorted(count, key=lambda s: (-count[s], s.side, s.x)):
+            if not any(touching(candidate, other, SPINE) for other in columns + lifted):
+                lifted.append(candidate)
+                break
+        else:
+            a, b = pairs[0]
+            raise RuntimeError(f"straps of {a.net} and {b.net} cross at x {a.x:.2f}")
+
+
+# DRAWING
+
+def draw_straps(cell, rows, channels, terminals, spines, drops):
+    """A Metal2 strap from every terminal to its track, or a Metal4 one where two nets' straps would touch."""
+    for channel, (tracks, _) in enumerate(channels):
+        straps = []
+        for terminal in (t for t in terminals if t.channel == channel):
+            found = [t for t in tracks if t.net == terminal.net and t.x0 - 0.01 <= terminal.x <= t.x1 + 0.01]
+            if not found:
+                raise RuntimeError(f"{terminal.net} has no track over its terminal at x {terminal.x:.2f}")
+            y, y_track = terminal.y(), found[0].y
+            straps.append(Strap(terminal.net, terminal.x, min(y - PAD / 2, y_track - TRACK / 2),
+                                max(y + PAD / 2, y_track + TRACK / 2), terminal.side, y_track))
+        columns = []
+        for net, (x, first, last) in spines.items():
+            ys = [t.y for c in range(first, last + 1) for t in channels[c][0] if t.net == net]
+            columns.append(Strap(net, x, min(ys) - TRACK / 2, max(ys) + TRACK / 2))
+        for terminal, row in drops:
+            if terminal.channel == channel:
+                y, y_line = terminal.y(), line_y(rows[row], terminal.net)
+                columns.append(Strap(terminal.net, terminal.x, min(y, y_line), max(y, y_line)))
+        lifted = lift_straps(straps, columns)
+
+        for strap, terminal in zip(straps, (t for t in terminals if t.channel == channel)):
+            if strap in lifted:
+                lift(cell, strap.x, terminal.y(), -strap.side)
+                rect(cell, "Metal4", strap.x - SPINE / 2, strap.y0, strap.x + SPINE / 2, strap.y1)
+                cuts(cell, "Via3", strap.x, strap.y_track, SPINE, TRACK)
+                continue
+            via1(cell, strap.x, terminal.y())
+            rect(cell, "Metal2", strap.x - STRAP / 2, strap.y0, strap.x + STRAP / 2, strap.y1)
+
+            # straps of one net that meet a track from either side closer than a via pitch share one via
+            near = [s for s in straps if s is not strap and s not in lifted and s.net == strap.net
+                    and s.y_track == strap.y_track and abs(s.x - strap.x) < STRAP + M2_SPACE]
+            if any(s.x < strap.x for s in near):
+                continue
+            for other in near:
+                rect(cell, "Metal2", strap.x - STRAP / 2, strap.y_track - TRACK / 2, other.x + STRAP / 2,
+                     strap.y_track + TRACK / 2)
+            cuts(cell, "Via2", strap.x, strap.y_track, STRAP, TRACK)
+
+
+def draw_rails(cell, rows, channels, drops, rails_x):
+    """Rail drops, a Metal2 bar along each tie line out to both edges, and the edge spines of each rail."""
+    for terminal, row in drops:
+        x, y, y_line = terminal.x, terminal.y(), line_y(rows[row], terminal.net)
+        lift(cell, x, y, -terminal.side)
+        rect(cell, "Metal4", x - SPINE / 2, min(y, y_line) - PAD / 2, x + SPINE / 2, max(y, y_line) + PAD / 2)
+        rect(cell, "Metal3", x - STACK / 2, y_line - RAIL_BAR / 2, x + STACK / 2, y_line + RAIL_BAR / 2)
+        cuts(cell, "Via2", x, y_line, STACK, RAIL_BAR)
+        cuts(cell, "Via3", x, y_line, SPINE, RAIL_BAR)
+
+    reach = {rail: [] for rail in RAILS}
+    for row in rows:
+        for line in row.lines:
+            y_line, x_edge = line_y(row, line.rail), rails_x[line.rail] + RAIL_SPINE / 2
+            rect(cell, "Metal2", -x_edge, y_line - RAIL_BAR / 2, x_edge, y_line + RAIL_BAR / 2)
+            for strip in line.placed:
+                x0, _, x1, _ = strip.box()
+                cuts(cell, "Via1", (x0 + x1) / 2, y_line, x1 - x0 - 0.8, RAIL_BAR)
+            for x in (-rails_x[line.rail], rails_x[line.rail]):
+                rect(cell, "Metal3", x - RAIL_SPINE / 2, y_line - RAIL_BAR / 2, x + RAIL_SPINE / 2,
+                     y_line + RAIL_BAR / 2)
+                cuts(cell, "Via2", x, y_line, RAIL_SPINE, RAIL_BAR)
+                cuts(cell, "Via3", x, y_line, RAIL_SPINE, RAIL_BAR)
+            reach[line.rail].append(y_line)
+    for tracks, _ in channels:
+        for track in (t for t in tracks if t.net in RAILS):
+            cuts(cell, "Via3", math.copysign(rails_x[track.net], track.x0), track.y, RAIL_SPINE, TRACK)
+            reach[track.net].append(track.y)
+    for rail, ys in reach.items():
+        if not ys:
+            raise RuntimeError(f"{rail} reaches no tie line or track")
+        for x in (-rails_x[rail], rails_x[rail]):
+            rect(cell, "Metal4", x - RAIL_SPINE / 2, min(ys) - RAIL_BAR / 2, x + RAIL_SPINE / 2, max(ys) + RAIL_BAR / 2)
+    return reach
+
+
+def label_ports(cell, ports, channels, spines, reach, rails_x):
+    """A label on the top end of a spine, on the first track of a port with one channel, or on a rail's left spine."""
+    for port in ports:
+        if port in RAILS:
+            x, y = -rails_x[port], max(reach[port])
+            layer, x_half, y_half = "Metal4", RAIL_SPINE / 2, RAIL_BAR / 2
+        elif port in spines:
+            x, first, last = spines[port]
+            y = max(t.y for c in range(first, last + 1) for t in channels[c][0] if t.net == port)
+            layer, x_half, y_half = "Metal4", SPINE / 2, TRACK / 2
+        else:
+            found = [t for tracks, _ in channels for t in tracks if t.net == port]
+            if not found:
+                raise RuntimeError(f"port {port} has no terminal in the layout")
+            x, y = (found[0].x0 + found[0].x1) / 2, found[0].y
+            layer, x_half, y_half = "Metal3", 0.2, TRACK / 2
         number, _ = LAYER[layer]
-        cell.add(gdstk.rectangle((snap(x - x_half), snap(y - y_half)), (snap(x + x_half), snap(y + y_half)), number, PIN))
+        corners = (snap(x - x_half), snap(y - y_half)), (snap(x + x_half), snap(y + y_half))
+        cell.add(gdstk.rectangle(*corners, number, PIN))
         cell.add(gdstk.Label(port, (snap(x), snap(y)), layer=number, texttype=TEXT))
 
 
 # TOP
 
-def build(schematic, folder):
+@dataclass
+class Plan:
+    rows: list
+    channels: list           # (tracks, slot count) of each channel from the bottom up
+    terminals: list          # those reached through a channel
+    ties: list               # (row, unit, index) of those tied on Metal1
+    spines: dict
+    drops: list
+    rails_x: dict
+
+
+def plan(kit, devices):
+    """Places every unit and track of the core."""
+    rows = floorplan(kit, devices)
+    place_columns(rows)
+    for row in rows:
+        row.lines = tie_lines(kit, row)
+        row.depth = row_depth(row)
+    half_width = max(abs(u.x + x) for row in rows for u in row.units() for x in u.extent())
+    rails_x = {"vss": half_width + 1.5 + RAIL_SPINE / 2}
+    rails_x["vdd"] = rails_x["vss"] + RAIL_SPINE + 1.0
+
+    # SPINES, DROPS AND TRACKS
+    terminals, ties = terminals_of(rows)
+    spines = spine_columns(rows, terminals)
+    drops = rail_drops(rows, terminals, spines)
+    terminals = [t for t in terminals if all(t is not d for d, _ in drops)]
+    channels = []
+    for channel in range(len(rows) + 1):
+        tracks = channel_tracks(terminals, spines, channel, rails_x)
+        channels.append((tracks, stack_tracks(tracks)))
+
+    # ROWS AND CHANNELS FROM THE BOTTOM UP
+    y = 0.0
+    for index in range(len(rows) + 1):
+        tracks, count = channels[index]
+        if count:
+            for track in tracks:
+                track.y = y + CLEAR + TRACK / 2 + track.slot * (TRACK + TRACK_GAP)
+            y += 2 * CLEAR + count * (TRACK + TRACK_GAP) - TRACK_GAP
+        elif 0 < index < len(rows):
+            y += ROW_GAP
+        if index < len(rows):
+            rows[index].edge = y if rows[index].flipped else y + rows[index].depth
+            y += rows[index].depth
+    return Plan(rows, channels, terminals, ties, spines, drops, rails_x)
+
+
+def draw(cell, placed, ports):
+    for row in placed.rows:
+        place_row(cell, row)
+    for row, unit, index in placed.ties:
+        tie(cell, row, unit, index)
+    draw_straps(cell, placed.rows, placed.channels, placed.terminals, placed.spines, placed.drops)
+    for tracks, _ in placed.channels:
+        for track in tracks:
+            rect(cell, "Metal3", track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
+    for net, (x, first, last) in placed.spines.items():
+        ys = [t.y for c in range(first, last + 1) for t in placed.channels[c][0] if t.net == net]
+        rect(cell, "Metal4", x - SPINE / 2, min(ys) - TRACK / 2, x + SPINE / 2, max(ys) + TRACK / 2)
+        for y_track in ys:
+            cuts(cell, "Via3", x, y_track, SPINE, TRACK)
+    reach = draw_rails(cell, placed.rows, placed.channels, placed.drops, placed.rails_x)
+    label_ports(cell, ports, placed.channels, placed.spines, reach, placed.rails_x)
+
+
+def read(schematic):
     subcircuits = netlist.read(schematic)
     devices = netlist.flatten(subcircuits, TOP)
     for device in devices:
         if device.kind in ("sg13_lv_nmos", "sg13_lv_pmos") and device.nets["b"] not in RAILS:
             raise RuntimeError(f"{device.name}: bulk on {device.nets['b']}; every tie strip is on vdd or vss")
-    kit = Kit(folder)
+    return subcircuits[TOP].ports, devices
+
+
+def build(schematic, folder):
+    ports, devices = read(schematic)
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
     top = gdstk.Cell(TOP)
-    rows, channels = [], []
-    bottom = 0.0
-    for _, left, right in floorplan(kit, devices):
-        placed, row_top = place_row(kit, top, left, right, bottom)
-        rows.append(placed)
-        channels.append(channel(placed, row_top))
-        bottom = channels[-1][2]
-    wire(top, rows, channels, subcircuits[TOP].ports)
+    draw(top, plan(Kit(folder), devices), ports)
     for cell in top.dependencies(True):
         library.add(cell)
     library.add(top)

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from layout.core import mirror_name, track_order
-from layout.netlist import NetlistError, flatten, number, read
+from layout.core import (SCHEMATIC, Kit, Strap, Track, abba, free_column, lift_straps, mirror_copy, mirror_name,
+                         mirrored_track, plan, preferred_column, read, resistor_length, resistor_segments,
+                         stack_tracks, touching, units)
+from layout.netlist import Device, NetlistError, flatten, number, read as read_netlist
 
 CHILD = """\
 .subckt stage a y vdd vss
@@ -31,6 +35,8 @@ def files(tmp_path):
     return [parent, child]
 
 
+# NETLIST
+
 def test_numbers_with_suffixes():
     assert number("40u") == pytest.approx(40e-6)
     assert number("0.2u") == pytest.approx(0.2e-6)
@@ -40,7 +46,7 @@ def test_numbers_with_suffixes():
 
 
 def test_flattened_devices_and_nets(files):
-    devices = {d.name: d for d in flatten(read(files), "pair")}
+    devices = {d.name: d for d in flatten(read_netlist(files), "pair")}
     assert sorted(devices) == ["XA.XC", "XA.XN", "XA.XP", "XA.XR", "XB.XC", "XB.XN", "XB.XP", "XB.XR", "XS"]
 
     inverter = devices["XA.XN"]
@@ -71,31 +77,174 @@ def test_garbled_line_fails(tmp_path, line):
     path = tmp_path / "bad.spice"
     path.write_text(f".subckt bad a y vdd vss\n{line}\n.ends bad\n")
     with pytest.raises(NetlistError):
-        flatten(read([path]), "bad")
+        flatten(read_netlist([path]), "bad")
 
 
 def test_wrong_port_count_fails(tmp_path, files):
     path = tmp_path / "top.spice"
     path.write_text(".subckt top a y vdd\nXA a y vdd stage\n.ends top\n")
     with pytest.raises(NetlistError):
-        flatten(read([path, files[1]]), "top")
+        flatten(read_netlist([path, files[1]]), "top")
 
 
 def test_missing_subcircuit_or_end_fails(tmp_path, files):
     with pytest.raises(NetlistError):
-        flatten(read(files), "nothere")
+        flatten(read_netlist(files), "nothere")
     path = tmp_path / "open.spice"
     path.write_text(".subckt open a b\nXR a b b rppd w=1u l=2u\n")
     with pytest.raises(NetlistError):
-        read([path])
+        read_netlist([path])
     with pytest.raises(FileNotFoundError):
-        read([tmp_path / "absent.spice"])
+        read_netlist([tmp_path / "absent.spice"])
 
 
-def test_tracks_mirror_each_pair_between_rail_tracks():
-    order = track_order({"in", "rep", "tm", "td", "vss", "t0", "XTM.f0", "XTD.f0"})
-    assert order == ["t0", "vss", "tm", "in", "XTM.f0", "XTD.f0", "rep", "td", "vss"]
-    middle = order[2:-1]
-    for index, net in enumerate(middle):
-        assert mirror_name(middle[-1 - index]) == mirror_name(net)
-    assert track_order({"vdd", "t1", "sg"}) == ["sg", "t1", "vdd"]
+# DEVICES
+
+def test_mirror_names_both_ways():
+    for main, copy in [("in", "rep"), ("tm", "td"), ("cn", "cp"), ("XTM.f0", "XTD.f0"), ("XCM.sum", "XCD.sum")]:
+        assert mirror_copy(main) == copy
+        assert mirror_copy(copy) == main
+        assert mirror_name(copy) == main
+        assert mirror_name(main) == main
+    for shared in ("vdd", "t1", "sg"):
+        assert mirror_copy(shared) == shared
+
+
+def test_folds_and_head_compensation():
+    assert [resistor_segments(length) for length in (3.5, 17.2, 25.2, 50.4, 60.0)] == [1, 1, 1, 2, 4]
+    assert resistor_segments(17.2, fold=9.0) == 2
+
+    # one joint adds two heads of 0.135 um each; on a short leg only 0.9% comes off, inside LVS's 1%
+    long_leg = Device("XR1", "rppd", {}, {"w": 1e-6, "l": 50.4e-6})
+    short_leg = Device("XR0", "rppd", {}, {"w": 2e-6, "l": 17.2e-6})
+    assert resistor_length(long_leg, 2) == pytest.approx(50.13)
+    assert resistor_length(long_leg) == pytest.approx(50.4)
+    assert resistor_length(short_leg, 2) == pytest.approx(17.2 * 0.991)
+
+
+def test_fingers_that_do_not_split_fail():
+    device = Device("XM", "sg13_lv_nmos", {"d": "a", "g": "b", "s": "vss", "b": "vss"},
+                    {"w": 6e-6, "l": 0.2e-6, "ng": 6})
+    with pytest.raises(RuntimeError):
+        units(None, device, per_unit=4)
+
+
+def test_abba_order_is_common_centroid():
+    assert abba(2) == abba(2, right=True) == ["A", "B"]
+    assert abba(4) == ["A", "B", "B", "A"]
+    assert abba(4, right=True) == ["B", "A", "A", "B"]
+    for count in (2, 4, 8):
+        # places at -1, -2, ... on the left and 1, 2, ... on the right
+        where = {"A": [], "B": []}
+        for index, (near, far) in enumerate(zip(abba(count), abba(count, right=True))):
+            where[near].append(-(index + 1))
+            where[far].append(index + 1)
+        assert len(where["A"]) == len(where["B"]) == count
+        assert sum(where["A"]) == sum(where["B"]) == 0
+        if count % 4 == 0:
+            assert sum(x * x for x in where["A"]) == sum(x * x for x in where["B"])
+
+
+# TRACKS
+
+def test_strongest_pull_sits_nearest_its_row():
+    for strong, weak in (("tm", "in"), ("in", "tm")):
+        tracks = [Track(strong, -10, 10, 5.0), Track(weak, -8, 8, 2.0), Track("sg", -5, 5, -1.0)]
+        assert stack_tracks(tracks) == 3
+        slots = {t.net: t.slot for t in tracks}
+        assert slots == {"sg": 0, weak: 1, strong: 2}
+
+
+def test_mirror_copies_share_a_slot_unless_they_overlap():
+    apart = [Track("XCM.sum", -44, -32, 1.0), Track("XCD.sum", 32, 44, 1.0)]
+    assert mirrored_track(apart[0], apart) is apart[1]
+    assert stack_tracks(apart) == 1
+
+    crossing = [Track("tm", -30, 15, 4.0), Track("td", -15, 30, 4.0)]
+    assert stack_tracks(crossing) == 2
+    assert {t.slot for t in crossing} == {0, 1}
+
+
+def test_neighbouring_slots_merge_when_they_fit():
+    tracks = [Track("a", -20, -10, -2.0), Track("b", -15, -5, -1.0), Track("c", 10, 20, 1.0)]
+    assert stack_tracks(tracks) == 2
+    assert tracks[0].slot == 0 and tracks[1].slot == 1 and tracks[2].slot in (0, 1)
+
+
+def test_spine_column():
+    assert preferred_column([(-10, 4), (-6, 12)], [-10, 4, -6, 12, 0]) == pytest.approx(0)
+    assert preferred_column([(-10, -4), (-2, 12)], [-10, -4, -2, 12]) == pytest.approx(-2)
+    assert preferred_column([(-12, 2), (4, 10)], [-12, 2, 4, 10]) == pytest.approx(4)
+
+    # the nearest free place on either side of a blocked span
+    assert free_column(1.0, [(0.0, 1.6)]) == pytest.approx(1.75)
+    assert free_column(0.6, [(0.0, 1.6)]) == pytest.approx(-0.15)
+    with pytest.raises(RuntimeError):
+        free_column(0.0, [(-500.0, 500.0)])
+
+
+def test_straps_of_two_nets_touch_closer_than_the_space():
+    a = Strap("tm", 0.0, 0.0, 5.0)
+    assert touching(a, Strap("in", 0.46, 4.0, 9.0))
+    assert not touching(a, Strap("in", 0.48, 4.0, 9.0))
+    assert not touching(a, Strap("in", 0.2, 5.3, 9.0))
+    assert not touching(a, Strap("tm", 0.2, 4.0, 9.0))
+
+
+def test_the_strap_from_above_is_lifted_first():
+    below, above = Strap("XTD.f2", -10.56, 0.0, 18.0, 1), Strap("t1", -10.3, 10.0, 20.0, -1)
+    for straps in ([below, above], [above, below]):
+        assert lift_straps(straps, []) == [above]
+
+    # a spine beside the upper strap leaves the lower one to lift; with both blocked, no layout exists
+    assert lift_straps([below, above], [Strap("tm", -9.9, 0.0, 30.0)]) == [below]
+    with pytest.raises(RuntimeError):
+        lift_straps([below, above], [Strap("tm", -9.9, 0.0, 30.0), Strap("in", -11.0, 0.0, 30.0)])
+
+
+def test_one_strap_crossing_two_is_lifted_alone():
+    long = Strap("XTD.f2", -10.56, 0.0, 18.0, 1)
+    short = [Strap("XTM.tb1", -10.62, 8.0, 20.0, -1), Strap("t1", -10.12, 10.0, 20.0, -1)]
+    assert lift_straps([long] + short, []) == [long]
+
+
+# THE DRAWN CORE
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    ports, devices = read(SCHEMATIC)
+    return plan(Kit(tmp_path_factory.mktemp("pcells")), devices)
+
+
+def test_core_is_mirrored_about_the_axis(core):
+    matched = 0
+    for row in core.rows:
+        for left, right in row.pairs:
+            if not (left and right):
+                continue
+            a, b = left[0], right[0]
+            assert a.x + a.extent()[1] == pytest.approx(-(b.x + b.extent()[0]), abs=1e-3)
+            if mirror_copy(a.name) == b.name or a.name == b.name:
+                assert a.template.cell.name == b.template.cell.name
+                matched += 1
+    assert matched > 30
+    for net, (x, first, last) in core.spines.items():
+        assert core.spines[mirror_copy(net)] == (pytest.approx(-x), first, last)
+
+
+def test_main_and_dummy_tracks_match(core):
+    # the sink, the pedestal and the input replica are no mirror images of each other
+    sink = {t.channel for t in core.terminals if t.unit.name in ("XMS", "XMP")}
+    for channel, (tracks, _) in enumerate(core.channels):
+        for track in tracks:
+            if track.net in ("sg", "pg", "ss") or (channel in sink and track.net in ("in", "rep")):
+                continue
+            copy = mirrored_track(track, tracks)
+            assert copy is not None, f"{track.net} has no mirror image in channel {channel}"
+            assert abs(copy.slot - track.slot) <= 1
+
+
+def test_every_terminal_has_a_track(core):
+    for terminal in core.terminals:
+        tracks = core.channels[terminal.channel][0]
+        assert any(t.net == terminal.net and t.x0 <= terminal.x <= t.x1 for t in tracks)
