@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup stimuli tables sizing test signoff check eye clean
+.PHONY: all setup stimuli tables sizing chain test signoff check eye clean
 
 all: stimuli
 
@@ -20,6 +20,10 @@ tables:
 # long sweep; its result is recorded in doc/datasheet.rst
 sizing:
 	$(PYTHON) -m juniper_rx.sizing --out build/sizing --plot doc/sizing_snr.png
+
+# long sweep of the CTLE over the chain corners; its result is recorded in doc/datasheet.rst
+chain:
+	$(PYTHON) -m juniper_rx.sizing --chain --out build/sizing
 
 # MAIN JOB
 eye: stimuli
@@ -39,3 +43,35 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# RECORDS OUTSIDE CI
+.PHONY: crossed mismatch300
+
+# every block deck at the locked and crossed corners; writes doc/crossed_corners.rst
+crossed:
+	$(PYTHON) -m juniper_rx.crossed
+
+# 300 samples of psrr and offset at slow_cold, about 8 minutes; writes doc/mismatch_300.rst
+mismatch300:
+	$(PYTHON) -m juniper_rx.mismatch
+
+# LAYOUT
+.PHONY: layout layout-png
+
+layout:
+	$(PYTHON) -m layout.core --out build/layout/rx_core.gds
+
+layout-png: layout
+	$(PYTHON) -m layout.png build/layout/rx_core.gds doc/layout.png
+
+# signoff/rx_core.toml reads the drawn core
+signoff: layout
+
+# LOW LIGHT
+# The eye at 5 uA average (0 to 10 uA PRBS-7) on the two samples with the least and the two with the
+# most sink current at 0 uA, of the offset bench's 30 at slow_cold. About 20 minutes; not in CI.
+.PHONY: eye_low_light
+
+eye_low_light: stimuli
+	signoff sim signoff/juniper_rx.toml offset --corner slow_cold --out build/low_light/offset
+	$(PYTHON) -m juniper_rx.lowlight build/low_light/offset/spec/offset --out build/low_light/eye

@@ -2,6 +2,7 @@
 .include benches/frontend.inc
 .include spice/outbuf.spice
 .include spice/bias.spice
+.include spice/juniper_rx.spice
 .param code_bit=0 iphoto=20u
 
 * SUPPLY
@@ -11,7 +12,8 @@ Rsup sup vdd 0.1
 * CORE WITH ITS FRONT END AND NEXT STAGE
 Iphoto vdd pd dc {iphoto}
 Xfe pd in vdd 0 frontend
-Xcore in rep cn cp sg nb t0 t1 t2 vdd 0 rx_core
+Xcore in rep cn cp sg pg t0 t1 t2 vdd 0 rx_core
+XPED pg vdd 0 pedestal
 XDUP vdd rep 0 diodevdd_2kv
 XDDN vdd rep 0 diodevss_2kv
 XBN cn out_n nb vdd 0 outbuf

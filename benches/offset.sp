@@ -13,11 +13,18 @@ Xt1 t1 vdd 0 pin level=0
 Xt2 t2 vdd 0 pin level=1
 Xen en vdd 0 pin level=1
 
+* SINK CURRENT
+* a copy of the sink's degeneration resistor at about the sink's current reads its value at this corner
+Iref 0 ref dc 30u
+XRref ref 0 0 rppd w=1u l=4.6u
+
 * outputs near their level, because the solver can land on a false point above vdd
 .nodeset v(out_p)=0.3 v(out_n)=0.3
 
 .control
 set num_threads=1
+
+* 100 UA
 op
 let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
 if outside > 0
@@ -26,6 +33,10 @@ if outside > 0
 end
 let vos_mv = (v(out_p)-v(out_n))*1000
 print vos_mv
+let level_v = (v(out_p)+v(out_n))/2
+print level_v
+
+* 0 UA
 alter iphoto dc=0
 op
 let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
@@ -35,6 +46,18 @@ if outside > 0
 end
 let vos_0ua_mv = (v(out_p)-v(out_n))*1000
 print vos_0ua_mv
+let sink_0ua_ua = v(xrx.xcore.ss)/v(ref)*30
+print sink_0ua_ua
+* the op-amp's output stage above PSP's V_DSAT, at the bottom of the sink's range
+let margin = v(xrx.ao) - @n.xrx.xamp.xm8.nsg13_lv_nmos[vdss]
+let upper = v(vdd) - v(xrx.ao) - @n.xrx.xamp.xm9.nsg13_lv_pmos[vdss]
+if upper < margin
+  let margin = upper
+end
+let stage_0ua_mv = margin*1000
+print stage_0ua_mv
+
+* 5 UA
 alter iphoto dc=5u
 op
 let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
@@ -44,5 +67,22 @@ if outside > 0
 end
 let vos_5ua_mv = (v(out_p)-v(out_n))*1000
 print vos_5ua_mv
+
+* 120 UA
+* and at the top of the sink's range
+alter iphoto dc=120u
+op
+let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
+if outside > 0
+  echo "operating point outside the rails"
+  quit 1
+end
+let margin = v(xrx.ao) - @n.xrx.xamp.xm8.nsg13_lv_nmos[vdss]
+let upper = v(vdd) - v(xrx.ao) - @n.xrx.xamp.xm9.nsg13_lv_pmos[vdss]
+if upper < margin
+  let margin = upper
+end
+let stage_120ua_mv = margin*1000
+print stage_120ua_mv
 .endc
 .end

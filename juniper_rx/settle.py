@@ -8,8 +8,7 @@ import numpy as np
 from juniper_rx.ngspice import SimulationError, read_wrdata
 
 
-def settle_time(t, v, begin, end, band):
-    """Time from begin until v stays within +-band up to end; end - begin where it never settles."""
+def _record(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -18,6 +17,12 @@ def settle_time(t, v, begin, end, band):
         raise ValueError("waveform holds NaN or infinity")
     if np.any(np.diff(t) < 0):
         raise ValueError("time must not fall")
+    return t, v
+
+
+def settle_time(t, v, begin, end, band):
+    """Time from begin until v stays within +-band up to end; end - begin where it never settles."""
+    t, v = _record(t, v)
     if not t[0] <= begin < end <= t[-1] or band <= 0:
         raise ValueError("window lies outside the record or band is not positive")
     inside = (t >= begin) & (t <= end)
@@ -33,11 +38,25 @@ def settle_time(t, v, begin, end, band):
     return t0 + (t1 - t0) * (v0 - band) / (v0 - v1) - begin
 
 
+def kick(t, v, at, end):
+    """Signed extreme of v - v(at) over [at, end]: how far re-enabling moves the output."""
+    t, v = _record(t, v)
+    if not t[0] < at < end <= t[-1]:
+        raise ValueError("the kick window lies outside the record")
+    # from the last sample before the edge
+    before = v[t < at][-1]
+    change = v[(t >= at) & (t <= end)] - before
+    if change.size == 0:
+        raise ValueError("no sample after the re-enable")
+    return float(change[np.argmax(np.abs(change))])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m juniper_rx.settle")
     parser.add_argument("--band", type=float, default=5e-3)
     parser.add_argument("--window", type=float, nargs=2, action="append", required=True,
                         metavar=("BEGIN", "END"))
+    parser.add_argument("--kick", type=float, metavar="TIME", help="re-enable time, measured to the end")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -46,8 +65,14 @@ def main(argv=None):
     except (KeyError, SimulationError) as exc:
         print(f"startup record unreadable: {exc}", file=sys.stderr)
         return 1
-    for begin, end in args.window:
-        print(f"settle_us = {settle_time(t, vp - vn, begin, end, args.band) * 1e6:.4g}")
+    try:
+        for begin, end in args.window:
+            print(f"settle_us = {settle_time(t, vp - vn, begin, end, args.band) * 1e6:.4g}")
+        if args.kick is not None:
+            print(f"kick_mv = {kick(t, vp - vn, args.kick, t[-1]) * 1e3:.4g}")
+    except ValueError as exc:
+        print(f"startup record does not fit the windows: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 

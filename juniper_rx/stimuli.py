@@ -5,10 +5,11 @@ from pathlib import Path
 from juniper_rx import prbs
 
 # BENCH STIMULI
-# name: (order, rate, periods)
+# name: (order, rate, periods, average photocurrent)
 PATTERNS = {
-    "prbs7_1g25": (7, 1.25e9, 3),
-    "prbs7_2g5": (7, 2.5e9, 5),
+    "prbs7_1g25": (7, 1.25e9, 3, 20e-6),
+    "prbs7_2g5": (7, 2.5e9, 5, 20e-6),
+    "prbs7_1g25_low": (7, 1.25e9, 3, 5e-6),
 }
 AVERAGE = 20e-6
 SWING = 10e-6
@@ -16,13 +17,13 @@ EDGE = 60e-12
 START = 20e-9
 
 
-def points(order, rate, periods):
-    """Photocurrent of the eye benches: 20 uA average before START, then the pattern between 15 and 25 uA."""
+def points(order, rate, periods, average=AVERAGE):
+    """Photocurrent of the eye benches: the average before START, then the pattern 10 uA about it."""
     bits = prbs.prbs(order, (2 ** order - 1) * periods)
-    wave = prbs.pwl(bits, 1.0 / rate, AVERAGE - SWING / 2, AVERAGE + SWING / 2, EDGE, START)
-    # hold the average until one edge before the pattern, so the operating point is at 20 uA
-    first = AVERAGE + SWING / 2 if bits[0] else AVERAGE - SWING / 2
-    head = [(0.0, AVERAGE), (START - EDGE, AVERAGE), (START, first)]
+    wave = prbs.pwl(bits, 1.0 / rate, average - SWING / 2, average + SWING / 2, EDGE, START)
+    # hold the average until one edge before the pattern, so the operating point is at the average
+    first = average + SWING / 2 if bits[0] else average - SWING / 2
+    head = [(0.0, average), (START - EDGE, average), (START, first)]
     return head + [p for p in wave if p[0] > START]
 
 
@@ -30,8 +31,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m juniper_rx.stimuli")
     parser.add_argument("out", type=Path)
     args = parser.parse_args(argv)
-    for name, (order, rate, periods) in PATTERNS.items():
-        prbs.write_source(args.out / f"{name}.inc", "iphoto", "vdd", "pd", points(order, rate, periods))
+    for name, (order, rate, periods, average) in PATTERNS.items():
+        prbs.write_source(args.out / f"{name}.inc", "iphoto", "vdd", "pd", points(order, rate, periods, average))
     return 0
 
 

@@ -1,14 +1,15 @@
 .subckt tia in out t0 t1 t2 vdd vss
 
 * INVERTER
-* The sizing run 'sizing tt grid' (make sizing) maximised SNR under ripple at L 0.2 um, Wp/Wn 3,
-* Wn 30.5 um and R_F 1.25 kOhm with a light load. Under the full CTLE load we keep its L and ratio
-* and take Wn 40 um, so slow_cold at code 7 still reaches 0.9 GHz; 1.3 mA at tt.
+* The sizing run 'sizing tt grid with corner follow-up' (make sizing) maximised the worst SNR under
+* ripple over tt, slow_cold, fast_hot, slow_hot and fast_low_hot at L 0.2 um, Wp/Wn 3, Wn 30.5 um
+* and R_F 1.25 kOhm with a light load. Under the full CTLE load we keep its L and ratio and take
+* Wn 40 um for bandwidth at the slow corners; 1.3 mA at tt.
 XMN out in vss vss sg13_lv_nmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMP out in vdd vdd sg13_lv_pmos w=120u l=0.2u ng=16 as=25.1p ad=22.8p ps=143u pd=128u
 
 * FEEDBACK
-* fixed leg R_0 2.24 kOhm, alone at code 7; the span sits high because slow_cold needs code 7
+* fixed leg R_0 2.24 kOhm, alone at code 7; the CTLE's gain centres the locked and crossed corners on codes 2 to 5
 XR0 in out vss rppd w=2u l=17.2u
 * binary legs of 7, 3.5 and 1.75 times R_0 with the gate R_on at tt, each on while its bit is low
 XR1 in f0 vss rppd w=1u l=50.4u
