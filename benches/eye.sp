@@ -46,7 +46,8 @@ noise v(out_p,out_n) Inoise dec 25 1meg 6g
 setplot noise1
 wrdata noise.dat onoise_spectrum
 save v(out_p) v(out_n) i(vsup) v(sup)
-tran 4p 325n
+* 10 ps steps, 80 a bit: the extracted core has a device for every finger, and 4 ps steps took 11 minutes
+tran 10p 325n 0 10p
 wrdata eye.dat v(out_p) v(out_n)
 let psup = -i(vsup)*v(sup)
 meas tran pavg avg psup from=20n to=325n

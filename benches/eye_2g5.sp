@@ -31,7 +31,8 @@ if outside > 0
   quit 1
 end
 save v(out_p) v(out_n)
-tran 2p 275n
+* 5 ps steps, 80 a bit: the extracted core has a device for every finger, so finer steps cost minutes
+tran 5p 275n 0 5p
 wrdata eye.dat v(out_p) v(out_n)
 .endc
 .end

@@ -34,7 +34,7 @@ end
 let vos_5ua_mv = (v(out_p)-v(out_n))*1000
 print vos_5ua_mv
 save v(out_p) v(out_n)
-tran 4p 325n
+tran 10p 325n 0 10p
 wrdata eye.dat v(out_p) v(out_n)
 .endc
 .end
