@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Every figure is from a schematic simulation.
-Whole-receiver figures come from the trim procedure (``python3 -m juniper_rx.trim --corner CORNER``)
+Each entry gives what failed, its cause and the fix. The first cut's entries come first, and every
+figure in them is from a schematic simulation. Whole-receiver figures come from the trim procedure (``python3 -m juniper_rx.trim --corner CORNER``)
 or from the signoff benches, as named. The CTLE figures come from AC runs of the TIA and CTLE alone,
 and the figures of the trim gate, the hold gate, the output buffer sink and the op-amp come from
 block-level check decks. Those block decks and the AC runs were design scratch work and are not
@@ -132,3 +132,172 @@ Benches
   no noise analysis ("no data saved"). The save line now follows the noise analysis.
 - The startup deck with a 2 ns maximum step ran for over 15 minutes without finishing; with a
   10 ns maximum step the 50 us record takes about 13 s.
+
+Corners, low light and the drawn core
+=====================================
+
+These entries come from closing the corners and the mismatch on the schematic and then drawing
+rx_core. Each figure names its run and says whether the core was the schematic (with estimated
+wire loads dropped from the drawn blocks) or the extracted layout. Figures from the first cut are
+quoted from the design review's second table.
+
+CTLE gain following supply and temperature
+------------------------------------------
+
+- Failed: on the first cut the transimpedance at code 4 spanned 56.4 dBOhm (ss, 1.08 V, 85 C) to
+  62.7 dBOhm (ff, 1.32 V, 0 C). In ``make crossed`` the CTLE alone moved from about 0.5 to 1.3 V/V
+  over the same corners, while the TIA moved 2 dB with the rppd corner, which the trim removes.
+- Cause: the CTLE's gain Gm1 R_2 follows the absolute transconductance of a self-biased inverter,
+  which moves with the supply and the temperature far more than with the process.
+- Fix: R_2 is now an rppd in parallel with a transmission gate of Gm1's length, whose gates sit on
+  the rails. Its conductance follows the supply, temperature and process as Gm1 does, so the gain
+  becomes largely a ratio of like devices. A pure gate overshot the other way (the gain rose at the
+  slow corners), and the rppd share sets the balance. ``make chain`` (run 'chain corner grid')
+  swept that share, the gate width and the boost at tt, slow_cold, fast_hot and the crossed
+  slow_hot, fast_cold and fast_low_hot corners. The untrimmed spread at code 4 over those six
+  corners fell to FILL_SPREAD dB, and every one trims to a code from FILL_CODES.
+
+Peaking of the trimmed response
+-------------------------------
+
+- Failed: the first cut peaked 2.3 to 3.3 dB between 400 and 750 MHz at every corner.
+- Cause: the CTLE's Gm2 gave about 3 dB of boost on top of a TIA with a little peaking of its own,
+  and the large C_hp loaded the TIA's output.
+- Fix: Gm2 and its replica at half their width, and C_hp at half its area with R_hp doubled, so the
+  zero stays near 1 GHz. Trim now prints the peaking as a record: FILL_PEAKING.
+
+Output level and the buffer sink at the slow corners
+----------------------------------------------------
+
+- Failed: on the first cut out_p and out_n sat at 0.136 V at slow_cold, with the follower's sink
+  4 mV above V_DSAT. The same sink mirror also set most of the chain's raw offset: its local diode
+  was one finger of 1.6 by 0.3 um.
+- Cause: a 0.3 mA follower at L 0.3 um in the sink needed a large V_GS and V_DSAT, and the diode's
+  0.48 um2 gave the two sinks a current mismatch of several percent, several mV at the outputs.
+- Fix: the sink runs at 0.2 mA at L 0.5 um, 96 um wide, from a local diode of eight 2.4 by 0.5 um
+  fingers fed with 40 uA, and the follower is 60 um wide. The eye bench prints the output level and
+  the sink margin (V_DS less the model's vdss) as records: FILL_LEVELS. The raw offset bench
+  (``raw_offset``, loop open) gives a sigma of FILL_RAW uA referred to the input, against 12.2 uA
+  for the first cut at slow_cold.
+
+Bandwidth and noise aims before drawing
+---------------------------------------
+
+- Failed: the aims of 1.1 GHz at the slowest corner, 0.5 uArms at the noisiest and 1 dB of peaking
+  were not met together on the schematic. They are aims, not limits: the limits are 0.9 GHz and
+  0.6 uArms.
+- Cause: every inverter's speed follows its current, which moves about eightfold between
+  slow_cold and fast_hot, so the boost and low-pass that open the slow corners widen the noise
+  bandwidth at the fast ones. The buffer's follower and sink add noise that no low-pass before them
+  removes.
+- Attempts, each a schematic run of the trim measurement (AC and .noise at every code, code nearest
+  60 dBOhm) at tt, slow_cold, fast_hot, slow_hot, fast_cold and fast_low_hot:
+
+  - TIA inverter at Wn 30, 40 and 50 um, Wp/Wn 2 and 3, L 0.2 and 0.25 um: the slowest bandwidth
+    stayed between 0.89 and 0.97 GHz, and the worst noise between 0.53 and 0.61 uArms.
+  - Gm1 at L 0.3 and 0.4 um to lighten the TIA's load: no gain in bandwidth (0.91 to 0.95 GHz).
+  - Buffer low-pass capacitor at 121 fF: 1.03 GHz but 0.58 uArms; Gm2 at three quarters of the
+    first cut's: 1.00 GHz, 0.60 uArms and 2.5 dB of peaking; a TIS 1.5 times wider: 0.91 GHz.
+  - ``make chain``, 27 candidates of rppd share, gate width and boost: FILL_CHAIN.
+
+  The chosen set keeps the buffer capacitor at 150 fF, between the first and third attempts.
+
+Wiring capacitance of the first drawn core
+------------------------------------------
+
+- Failed: on the first extracted core the bandwidth at slow_cold after trim fell to 0.844 GHz
+  (``signoff sim signoff/juniper_rx.toml trim --corner slow_cold``), under the 0.9 GHz limit, from
+  about 0.95 GHz on the schematic.
+- Cause: every net that crossed rows was joined by spines at the core's edges, and the TIA output
+  ran from the feedback legs at the bottom to the CTLE at the top. The extraction put 141 fF of
+  wiring on tm, 68 fF on in and 38 to 57 fF on each trim-leg node.
+- Fix: the trim gates face the feedback legs across one channel, the inverter rows share the
+  channel above, and the CTLE's input devices sit in the inverter rows. Spines run over the
+  devices near each net's terminals, and each track spans only its terminals. tm now carries
+  38 fF, in 23 fF and each leg node 10 fF or less, and the bandwidth after trim is back to
+  0.97 GHz at slow_cold on the extracted core.
+- Left: the TIS input (sum) keeps 24 fF, 19 fF of it from the fringe between the PCells' Metal1
+  and the TIS gate fingers. rep carries 6 fF more to vss than in, mostly the replica capacitors'
+  own plates; the core's supply rejection meets its row with 9 dB to spare.
+
+Drawing the core
+----------------
+
+- ``make layout`` hung at full CPU on some runs. The spine placement compared clearances with a
+  strict inequality, so a spine exactly one pitch from its neighbour never cleared. A 1 nm tolerance
+  fixed it.
+- The first extraction had rep 14 fF and td 10 fF above in and tm. Main nets ran from the bottom of
+  each channel and dummy nets from the top, beside the next row's tie strip. Each main and dummy
+  pair now mirrors about the middle of its channel.
+- LVS found one inverter NMOS short of its width: the ABBA loop ran over half the units. Each side
+  now takes half of each device's units.
+- LVS refused folded short legs (16.93 against 17.2 um): it compares length within 1 %, and a full
+  0.27 um of head compensation is 1.6 % of R_0. Legs fold only above 26 um or where a row needs it,
+  with the compensation capped at 0.9 %, so R_0 is drawn 0.7 % long.
+- vdd met vss where the CTLE feedback gates' rail drops stood in one column. The drops now block
+  each other's columns.
+- DRC EXTB.c, pSD.b, Sal.d and Sal.e from tie strips within 0.31 um of an rppd; V2.a, V2.b and M2.b
+  from two straps meeting a track 0.15 um apart; M2.d and M3.d from via-stack pads of 0.08 um2; and
+  off-grid tie strips. The strips end at their device runs on the 5 nm grid, such straps share one
+  via, and the pads reach further into the row.
+- vdd and vss were first drawn 0.3 um wide like signal tracks. They are now 1 um tracks and 2 um
+  spines. The extraction is capacitance only, so the rails' drop is not checked.
+
+Low light and the held loop
+---------------------------
+
+- Failed: with the first cut's 10 uA pedestal, 8 of 30 samples at slow_cold had the sink off at
+  0 uA and one gave 74 bit errors at 5 uA average (design review, second table). At fast_hot the
+  op-amp's output device left saturation at 0 uA.
+- Cause: the raw offset (12.2 uA sigma at slow_cold on the ``raw_offset`` bench with the first
+  cut's blocks) exceeded the pedestal, and the pedestal followed vdd through bias.
+- Fix: the buffer sink's offset was cut (above), and the pedestal is now about 30 uA from a V_GS
+  over R reference fed from its own mirror and started by a 0.8 MOhm rhigh, against 4 sigma of
+  about 24 uA. The sink is 12 by 0.5 um with 1.2 kOhm, so it keeps 75 mV above V_DSAT at 175 uA at
+  slow_cold and leaves the op-amp's output stage saturated at 8 uA at fast_hot. A schematic A/B of
+  the trim at fast_hot gave 0.5718 uArms with the new sink and pedestal against 0.5736 with the old.
+- The op-amp's XM8, resized alone to 32 by 4 um, put 11 mV of offset at the output at fast_hot and
+  0 uA, because its V_GS fell 0.1 V below the mirror's and pushed XM7 toward triode. The mirror and
+  XM8 now run at equal current density in 8 by 8 um units.
+- The first pedestal reference moved 6 to 7 % for 10 % of vdd, because its stack was fed by a
+  resistor from vdd. Fed from its own mirror it moves 2.4 %.
+
+Re-enable after a freeze
+------------------------
+
+- Failed: the first cut kicked the output by 102.6 mV at tt on re-enable after 22 us frozen with
+  the light moved to 40 uA and back (``startup`` bench as it stands now, first-cut netlists).
+- Cause: the op-amp integrated to its rail while the loop held.
+- Fix: while dcoc_en is low two NMOS switches hold the op-amp's inputs on 1 pF each and 0.1 pF
+  feeds its output back to the inverting input, so it parks at the held sink gate. With 0.5 pF the
+  parking capacitor coupled the outputs' common-mode ripple into the op-amp's output while the
+  loop was closed and cost 3 dB of supply rejection. The stability bench's parked loop needed ties
+  to the held levels, because its hold nodes float at DC, and on the extracted core
+  ``.option noopiter``, because its first Newton step met a singular matrix.
+
+Supply rejection through the op-amp's mirror
+--------------------------------------------
+
+- Failed: the op-amp's mirror gate pb carried 5 % of the supply ripple from 250 kHz to 2 MHz, which
+  reached the sink gate.
+- Cause: a single L 1 um XM1 of about 600 kOhm loaded pb.
+- Fix: XM1 is two self-cascoded fingers, and pb has 1 pF to vdd. The nominal die at 120 uA, code 7,
+  slow_cold went from -27.5 to -28.6 dB with the other fixes of this section.
+
+Eye bench time on the extracted core
+------------------------------------
+
+- Failed: the eye bench took 11 minutes a corner on the extracted core, against about 3 on the
+  schematic, which would have put CI over its 30 minutes.
+- Cause: Magic extracts every finger as a device, so the core has 174 transistors against 50 in
+  the schematic, and ngspice held its step at the 4 ps print step.
+- Fix: the eye benches cap the step at 10 ps (5 ps at 2.5 Gb/s), 80 points a bit, which the eye
+  measurement interpolates at 32 phases.
+
+Block benches
+-------------
+
+- The op-amp's block bench met a singular matrix at the Miller zero node at slow_cold and inside
+  the filter resistor at fast_hot, with its output held by a DC-only loop. A .nodeset on the output,
+  the sink gate and the zero node cured it. The bias bench met the same with the op-amp as an
+  open-loop load, and now connects it as a follower.

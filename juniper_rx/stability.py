@@ -116,10 +116,14 @@ Xen en vdd 0 pin level={{en_level}}
 
 
 def margin(setting, name, code, current):
+    """Phase margin of one loop, or the reason it cannot be judged; a failed simulation raises."""
     folder = setting.folder / f"{name}_{code}_{current * 1e6:g}ua"
     ngspice.run(deck(setting, name, code, current), folder)
     freq, run_v, run_i = loop.read_runs(folder, name)
-    return loop.phase_margin(freq, loop.return_ratio(run_v, run_i))
+    try:
+        return loop.phase_margin(freq, loop.return_ratio(run_v, run_i)), ""
+    except ValueError as exc:
+        return float("nan"), str(exc)
 
 
 def main(argv=None):
@@ -130,8 +134,10 @@ def main(argv=None):
     jobs += [("parked_pm_deg", "parked", 4, current) for current in (0.0, *DCOC_CURRENTS)]
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda job: margin(setting, *job[1:]), jobs))
-    for (figure, name, code, current), pm in zip(jobs, results):
-        print(f"# {name} code {code} at {current * 1e6:g} uA")
+    # a loop that cannot be judged prints nan, which signoff takes as no value, so its row fails
+    # while the other loops are still measured
+    for (figure, name, code, current), (pm, reason) in zip(jobs, results):
+        print(f"# {name} code {code} at {current * 1e6:g} uA{': ' + reason if reason else ''}")
         print(f"{figure} = {pm:.4g}")
     return 0
 

@@ -25,10 +25,11 @@ XTN out sum vss vss sg13_lv_nmos w=48u l=0.2u ng=8 as=10.9p ad=9.12p ps=63.6u pd
 XTP out sum vdd vdd sg13_lv_pmos w=144u l=0.4u ng=16 as=30.1p ad=27.4p ps=169u pd=150u
 
 * TIS FEEDBACK
-* R_2 is an rppd of 1.6 kOhm in parallel with a transmission gate of Gm1's length. The gate's
+* R_2 is an rppd of 1.8 kOhm in parallel with a transmission gate of Gm1's length. The gate's
 * conductance follows supply, temperature and process as Gm1 does, so the gain Gm1 R_2 becomes
 * largely a ratio of like devices; the rppd share sets how much of the corner spread is left.
-XR2 sum out vss rppd w=2u l=12u
-XFN sum vdd out vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate on vdd
-XFP sum vss out vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; gate on vss
+* The run 'chain corner grid' (make chain) chose the rppd length, the gate width and Gm2.
+XR2 sum out vss rppd w=2u l=14u
+XFN sum vdd out vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u ; gate on vdd
+XFP sum vss out vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; gate on vss
 .ends ctle
