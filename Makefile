@@ -26,7 +26,7 @@ chain:
 	$(PYTHON) -m juniper_rx.sizing --chain --out build/sizing
 
 # MAIN JOB
-eye: stimuli
+eye: stimuli layout
 	signoff sim signoff/juniper_rx.toml eye --corner $(CORNER)
 	SIGNOFF_DIR=build/signoff/juniper_rx.sim.eye/spec/eye/$(CORNER) \
 		$(PYTHON) -m juniper_rx.eye --order 7 --rate 1.25e9 --start 20n --plot doc/eye_$(CORNER).png

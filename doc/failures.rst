@@ -155,7 +155,10 @@ CTLE gain following supply and temperature
   slow corners), and the rppd share sets the balance. ``make chain`` (run 'chain corner grid')
   swept that share, the gate width and the boost at tt, slow_cold, fast_hot and the crossed
   slow_hot, fast_cold and fast_low_hot corners. The untrimmed spread at code 4 over those six
-  corners fell to FILL_SPREAD dB, and every one trims to a code from FILL_CODES.
+  corners is 3.9 dB on the extracted core (58.03 dBOhm at fast_low_hot to 61.96 at slow_cold, CI run
+  of ``signoff run signoff/juniper_rx.toml``), and every one of them trims to a code from 2 to 6.
+  Part of what is left comes from the 30 uA pedestal, whose current through R_F lifts both TIA
+  outputs by an amount that follows the rppd corner.
 
 Peaking of the trimmed response
 -------------------------------
@@ -164,7 +167,9 @@ Peaking of the trimmed response
 - Cause: the CTLE's Gm2 gave about 3 dB of boost on top of a TIA with a little peaking of its own,
   and the large C_hp loaded the TIA's output.
 - Fix: Gm2 and its replica at half their width, and C_hp at half its area with R_hp doubled, so the
-  zero stays near 1 GHz. Trim now prints the peaking as a record: FILL_PEAKING.
+  zero stays near 1 GHz. Trim now prints the peaking as a record: 1.66 dB at tt, 2.02 dB at
+  slow_cold and 0.90 dB at fast_hot after trim on the extracted core (CI run), so the 1 dB aim is
+  missed at the slow corners (next entry).
 
 Output level and the buffer sink at the slow corners
 ----------------------------------------------------
@@ -176,8 +181,14 @@ Output level and the buffer sink at the slow corners
   0.48 um2 gave the two sinks a current mismatch of several percent, several mV at the outputs.
 - Fix: the sink runs at 0.2 mA at L 0.5 um, 96 um wide, from a local diode of eight 2.4 by 0.5 um
   fingers fed with 40 uA, and the follower is 60 um wide. The eye bench prints the output level and
-  the sink margin (V_DS less the model's vdss) as records: FILL_LEVELS. The raw offset bench
-  (``raw_offset``, loop open) gives a sigma of FILL_RAW uA referred to the input, against 12.2 uA
+  the sink margin (V_DS less the model's vdss) as records: 0.198 V and 81 mV at slow_cold, 0.272 V
+  and 134 mV at tt, 0.342 V and 171 mV at fast_hot on the extracted core (CI run). At zero light
+  and without the pedestal, the outbuf block bench in ``make crossed`` still finds 40 mV at
+  slow_hot and 35 mV at ss with bcs passives, because the TIA then sits lower; in the receiver at
+  ss, 1.08 V, 85 C the eye bench finds 0.217 V and 65 mV (``signoff sim signoff/juniper_rx.toml eye
+  --corner slow_cold --at temp=85``, extracted core). The raw offset bench
+  (``raw_offset``, loop open) gives a sigma of 3.1 to 4.6 uA referred to the input over the three
+  corners (CI run, 30 samples each), against 12.2 uA
   for the first cut at slow_cold.
 
 Bandwidth and noise aims before drawing
@@ -190,15 +201,23 @@ Bandwidth and noise aims before drawing
   slow_cold and fast_hot, so the boost and low-pass that open the slow corners widen the noise
   bandwidth at the fast ones. The buffer's follower and sink add noise that no low-pass before them
   removes.
-- Attempts, each a schematic run of the trim measurement (AC and .noise at every code, code nearest
-  60 dBOhm) at tt, slow_cold, fast_hot, slow_hot, fast_cold and fast_low_hot:
+- Attempts, each a schematic sweep of AC and .noise at every code, keeping the code nearest
+  60 dBOhm, at tt, slow_cold, fast_hot, slow_hot, fast_cold and fast_low_hot. The first three were
+  design scratch scripts that are not kept in the project; they measure as the trim bench does, and
+  ``make chain`` now does the same sweep:
 
   - TIA inverter at Wn 30, 40 and 50 um, Wp/Wn 2 and 3, L 0.2 and 0.25 um: the slowest bandwidth
     stayed between 0.89 and 0.97 GHz, and the worst noise between 0.53 and 0.61 uArms.
   - Gm1 at L 0.3 and 0.4 um to lighten the TIA's load: no gain in bandwidth (0.91 to 0.95 GHz).
   - Buffer low-pass capacitor at 121 fF: 1.03 GHz but 0.58 uArms; Gm2 at three quarters of the
     first cut's: 1.00 GHz, 0.60 uArms and 2.5 dB of peaking; a TIS 1.5 times wider: 0.91 GHz.
-  - ``make chain``, 27 candidates of rppd share, gate width and boost: FILL_CHAIN.
+  - ``make chain``, 27 candidates of rppd share, gate width and boost: the widest bandwidth was
+    1.03 GHz with 0.62 uArms, the lowest noise 0.51 uArms with 0.95 GHz, and the chosen candidate
+    (rppd 14 um, gate 1.25 times, boost as before) 0.99 GHz, 0.55 uArms and 1.96 dB of peaking.
+
+  On the extracted core after trim the slowest bandwidth is 0.981 GHz (slow_cold), the worst noise
+  0.546 uArms (fast_hot) and the peaking up to 2.02 dB (CI run). The limits hold with about 9 %
+  to spare; the aims stay missed after these attempts, and the drawing went ahead.
 
   The chosen set keeps the buffer capacitor at 150 fF, between the first and third attempts.
 

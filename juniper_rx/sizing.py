@@ -444,42 +444,16 @@ def chain_ctle(ctle_text, candidate):
 
 
 def chain_deck(netlist, corner, code):
-    from juniper_rx.receiver import OP_CHECK, receiver
-    return f"""* chain candidate at {corner}, code {code}
-{ngspice.header(corner)}
-{netlist}
-Vsup vdd 0 dc {{vdd}}
-Iphoto vdd pd dc {PHOTO_DC_A:g} ac 1
-{receiver(code)}
-Xen en vdd 0 pin level=1
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{OP_CHECK}
-noise v(out_p,out_n) Iphoto dec 25 1meg 6g
-setplot noise1
-wrdata noise.dat onoise_spectrum
-save v(out_p) v(out_n)
-ac dec 40 1meg 20g
-let zt = db(v(out_p)-v(out_n))
-wrdata ac.dat zt
-.endc
-.end
-"""
+    from juniper_rx.trim import response_body
+    return (f"* chain candidate at {corner}, code {code}\n{ngspice.header(corner)}\n{netlist}\n"
+            f".options method=gear reltol=1e-4\n{response_body(code)}\n.end\n")
 
 
 def chain_measure(work):
-    from juniper_rx import response
-    from juniper_rx.noise import input_referred
-    ac = ngspice.read_wrdata(work / "ac.dat")
-    noise = ngspice.read_wrdata(work / "noise.dat")
-    zt = response.value_at(ac["frequency"], ac["zt"], 50e6)
-    rms = integrate(noise["frequency"], noise["onoise_spectrum"], NOISE_FMAX_HZ)
-    return dict(zt_db=zt, bandwidth_hz=response.bandwidth(ac["frequency"], ac["zt"], 50e6),
-                peaking_db=response.peaking(ac["frequency"], ac["zt"], 50e6),
-                noise_a=input_referred(rms, 10 ** (zt / 20)))
+    from juniper_rx.trim import read_response
+    r = read_response(work)
+    return dict(zt_db=r["zt_dbohm"], bandwidth_hz=r["bw_ghz"] * 1e9, peaking_db=r["peaking_db"],
+                noise_a=r["noise_uarms"] * 1e-6)
 
 
 def chain_evaluate(candidate, corner, folder, netlist):

@@ -1,5 +1,6 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -149,8 +150,9 @@ def measure_step(setting, code, dwell=DWELL):
     return step(data["time"], data["v(out_p)"] - data["v(out_n)"], edges(dwell), dwell)
 
 
-def response_deck(setting, code):
-    body = f"""Vsup vdd 0 dc {{vdd}}
+def response_body(code):
+    """AC and .noise of the whole receiver at 20 uA and a code, each half's noise alone too."""
+    return f"""Vsup vdd 0 dc {{vdd}}
 Iphoto vdd pd dc {LOW} ac 1
 {receiver(code)}
 Xen en vdd 0 pin level=1
@@ -173,24 +175,33 @@ ac dec 40 1meg 20g
 let zt = db(v(out_p)-v(out_n))
 wrdata ac.dat zt
 .endc"""
-    return setting.deck(f"trim: response and noise at code {code}", body)
+
+
+def response_deck(setting, code):
+    return setting.deck(f"trim: response and noise at code {code}", response_body(code))
+
+
+def read_response(folder):
+    """Transimpedance, bandwidth, peaking and input noise from the files of response_body."""
+    folder = Path(folder)
+    ac = ngspice.read_wrdata(folder / "ac.dat")
+    zt = response.value_at(ac["frequency"], ac["zt"], REFERENCE)
+
+    # each half alone: out_n carries the main half, out_p the dummy half
+    referred = {}
+    for name, data in (("noise", "noise.dat"), ("noise_main", "noise_main.dat"),
+                       ("noise_dummy", "noise_dummy.dat")):
+        data = ngspice.read_wrdata(folder / data)
+        out_rms = integrate(data["frequency"], data["onoise_spectrum"], fmax=NOISE_FMAX)
+        referred[f"{name}_uarms"] = input_referred(out_rms, 10 ** (zt / 20)) * 1e6
+    return dict(zt_dbohm=zt, bw_ghz=response.bandwidth(ac["frequency"], ac["zt"], REFERENCE) / 1e9,
+                peaking_db=response.peaking(ac["frequency"], ac["zt"], REFERENCE), **referred)
 
 
 def measure_response(setting, code):
     folder = setting.folder / f"response_{code}"
     ngspice.run(response_deck(setting, code), folder)
-    ac = ngspice.read_wrdata(folder / "ac.dat")
-    noise = ngspice.read_wrdata(folder / "noise.dat")
-    zt = response.value_at(ac["frequency"], ac["zt"], REFERENCE)
-
-    # each half alone: out_n carries the main half, out_p the dummy half
-    referred = {}
-    for name, data in (("noise", noise), ("noise_main", ngspice.read_wrdata(folder / "noise_main.dat")),
-                       ("noise_dummy", ngspice.read_wrdata(folder / "noise_dummy.dat"))):
-        out_rms = integrate(data["frequency"], data["onoise_spectrum"], fmax=NOISE_FMAX)
-        referred[f"{name}_uarms"] = input_referred(out_rms, 10 ** (zt / 20)) * 1e6
-    return dict(zt_dbohm=zt, bw_ghz=response.bandwidth(ac["frequency"], ac["zt"], REFERENCE) / 1e9,
-                peaking_db=response.peaking(ac["frequency"], ac["zt"], REFERENCE), **referred)
+    return read_response(folder)
 
 
 def main(argv=None):

@@ -14,50 +14,79 @@ at the TIA input. R_F has a 3-bit trim and the loop has an enable pin.
  in ──────┬── tia ── ctle ── outbuf ── out_n ──────┐
           │                                       │  20 kOhm isolation
         sink ◄── dcoc_lpf ◄── dcoc_amp ◄──────────┤  (out_p − out_n)
-          │      (dcoc_en)                        │
+          │      (dcoc_en, parks the op-amp)      │
  rep ─────┼── tia ── ctle ── outbuf ── out_p ─────┘
-  (replica of the input capacitance, pedestal sink of 10 uA)
+          │
+  pedestal sink of 30 uA, replica of the input capacitance
 
- t0..t2 ── both TIAs          bias ── op-amp, output sinks, pedestal
+ t0..t2 ── both TIAs     bias ── op-amp, output sinks     pedestal ── its own V_GS over R reference
 ```
 
 The main path inverts three times and falls with light, so it is out_n; out_p − out_n rises with
-optical power, and the op-amp then drives the sink harder.
+optical power, and the op-amp then drives the sink harder. The core, rx_core (both TIAs, the
+replica capacitors, the sink, the pedestal and both CTLEs), is drawn by layout/core.py; the rest of
+the receiver stays schematic with estimated wire loads.
+
+The CTLE's TIS feedback is an rppd in parallel with a transmission gate of Gm1's length, so the
+CTLE's gain is largely a ratio of like devices and follows neither the supply nor the temperature
+much. Every locked corner and the crossed corners slow_hot (ss, 1.08 V, 85 C), fast_cold (ff,
+1.32 V, 0 C) and fast_low_hot (ff, 1.08 V, 85 C) trim to a code from 2 to 6.
 
 ## Results
 
-All figures below come from one `signoff run signoff/juniper_rx.toml` on the **schematic** netlists
-with estimated wire loads (no layout is drawn yet, and the model is not built). The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
-The last line of that run is `SIGNOFF OPEN`, so juniper-rx is **not signed off**: the open items are
-listed in signoff/pending.
+The extracted figures come from the `signoff run signoff/juniper_rx.toml` and `signoff run
+signoff/rx_core.toml` of `bash .ci/run` on a clean clone, in which rx_core is the netlist extracted
+from its layout (capacitance only) and the rest of the receiver stays schematic with estimated wire
+loads. The schematic figures come from `signoff sim signoff/juniper_rx.toml BENCH --corner CORNER
+--schematic`, the same benches with rx_core's schematic, which carries no wire loads. Each figure is
+the worst of its row at the corner named, where the extracted run found its worst. The corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
+passives). The last lines of the runs are `SIGNOFF OPEN juniper_rx` and `SIGNOFF PASS rx_core`, so
+juniper-rx is **not signed off**: the model, the control register and its flow are not built, and
+they are listed in signoff/pending.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
+| Row | Limit | Worst corner | Schematic | Extracted | Status |
 |---|---|---|---|---|---|
-| Transimpedance after trim (dBOhm) | 59 to 61 | 60.49 (code 4) | 60.38 (code 7) | 60.32 (code 4) | met |
-| Transimpedance at reset code 4 (dBOhm) | printed | 60.49 | 57.28 | 60.32 | stretch |
-| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | 1.46 | 0.91 | 1.70 | met |
-| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | 0.53 | 0.39 | 0.63 | **missed at fast_hot** |
-| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | 18.4 | 17.3 | 15.5 | met |
-| Bit errors, PRBS-7 | 0 | 0 | 0 | 0 | met |
-| Supply to differential gain to 200 MHz, worst of 30 samples (dB) | ≤ −20 | −26.4 | −22.3 | −28.3 | met |
-| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | −3.9 / +4.3 | −3.9 / +4.4 | −3.9 / +4.1 | met |
-| Power (mW) | ≤ 15 at tt | 7.92 | 2.33 | 18.6 | met |
-| TIA phase margin, every code, both TIAs (deg) | ≥ 45 | 60.6 | 57.5 | 64.6 | met |
-| CTLE TIS phase margin (deg) | ≥ 45 | 67.2 | 63.9 | 71.0 | met |
-| Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | 81.7 | 84.3 | 81.1 | met |
-| Start-up settling after the ramp and after re-enable (us) | ≤ 20 | 7.2 | 14.1 | 5.9 | met |
-| Eye height at 2.5 Gb/s (mV) | > 0 | −0.36 | | | stretch, missed |
+| Transimpedance after trim (dBOhm) | 59 to 61 | tt, code 3 | 59.66 | 59.70 | met |
+| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.991 | 0.981 | met |
+| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 5 | 0.547 | 0.546 | met |
+| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.2 | 16.2 | met |
+| Bit errors, PRBS-7 | 0 | every corner | 0 | 0 | met |
+| Supply to differential gain to 200 MHz, worst of 30 samples (dB) | ≤ −20 | slow_cold | −26.9 | −28.3 | met |
+| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.40 | 3.28 | met |
+| Power (mW) | ≤ 15 at tt | tt | 7.53 | 7.53 | met |
+| TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.7 | 58.3 | met |
+| CTLE TIS phase margin (deg) | ≥ 45 | slow_cold | 60.6 | 61.5 | met |
+| Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.4 | 80.4 | met |
+| Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.8 | 14.8 | met |
+| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −24.8 | −28.8 | met |
+| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | 22.6 | 19.7 | met |
+| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | fast_hot | 3.32 / 3.35 | −1.75 / 1.72 | met |
+| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 113 / 131 | 100 / 135 | met |
+| Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | 91.0 | met |
+| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.00, 1.003 | 60.03, 0.989 | met |
+| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.501, 0.504 | 0.501, 0.501 | met |
+| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 57.98 to 61.90 | 58.03 to 61.96 | stretch |
+| Chain offset referred to the input, sigma (uA) | printed | tt | 4.89 | 3.68 | stretch |
+| Eye height at 2.5 Gb/s (mV) | > 0 | tt | not run | −0.29 | stretch, missed |
 
-Not built yet, and so open: the Verilog-A model and its bench, the control register rx_ctrl with its
-bench and OpenROAD flow, the drawn rx_core with its own analog configuration, and three of the four
-planted faults. The planted fault that swaps the op-amp inputs is caught by the offset loop's phase
-margin.
+The peaking after trim is 1.66 dB at tt, 2.02 dB at slow_cold and 0.90 dB at fast_hot (extracted),
+over the 1 dB aimed at; doc/failures.rst has the attempts. `bash .ci/run` took 14 minutes 52 s on
+8 cores, with 360 mismatch runs (supply rejection, offset, the core's row and the chain's raw offset,
+30 samples at three corners each).
+
+![rx_core layout](doc/layout.png)
+
+The layout above is `make layout-png`, drawn from the GDS that `make layout` builds: 177 by 92 um,
+with the TIA pair's inverters interleaved about the axis, the feedback legs interleaved below them
+and the CTLE halves mirrored. Its DRC is clean and it matches its schematic in LVS
+(`signoff run signoff/rx_core.toml`).
 
 ![eye at tt](doc/eye_tt.png)
 
-The eye above is the main job's output at tt (`make eye`, schematic), 10 uApp PRBS-7 at 1.25 Gb/s on
-20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.25 mV of eye height and 0.56 mVrms of noise.
+The eye above is the main job's output at tt (`make eye`, extracted core), 10 uApp PRBS-7 at
+1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.61 mV of eye height and
+0.51 mVrms of noise.
 
 ## Set-up and use
 
@@ -67,25 +96,37 @@ in $PDK_ROOT come with it):
     make setup eye      # installs the Python packages and runs the main job: the eye bench at tt and its plot
     bash .ci/run        # installs what it uses and runs the tests: make check
 
-`make check` runs the unit tests (pytest) and then `signoff run` on every configuration in signoff/,
-and prints signoff/pending. `make sizing` repeats the TIA sizing sweep (about 3 minutes), and
-`make tables` writes the gm/ID and inverter tables to build/tables.
+`make check` runs the unit tests (pytest), builds the core's GDS (`make layout`) and then runs
+`signoff run` on every configuration in signoff/, and prints signoff/pending. Targets outside CI:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make sizing` | TIA sizing sweep at tt with the corner follow-up, about 4 minutes | doc/sizing_snr.png, doc/datasheet.rst |
+| `make chain` | CTLE feedback and boost over six corners, about 10 minutes | doc/datasheet.rst |
+| `make crossed` | every block bench at the locked and crossed corners, under a minute | doc/crossed_corners.rst |
+| `make mismatch300` | 300 samples of psrr and offset at slow_cold, about 10 minutes | doc/mismatch_300.rst |
+| `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 20 minutes | doc/design_review.rst |
+| `make layout-png` | the layout plot | doc/layout.png |
+| `make tables` | the gm/ID and inverter tables in build/tables | |
 
 ### signoff
 
 The project needs the `signoff` command, which is installed on the machine. It runs the benches at
 every locked corner and mismatch sample and holds each figure to the limits in
-signoff/juniper_rx.limits.toml, an unchanged copy of the locked specification limits. Only a last line
-of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is in
-signoff/pending.
+signoff/juniper_rx.limits.toml and signoff/rx_core.limits.toml, unchanged copies of the locked
+specification limits. signoff/juniper_rx.toml judges the whole receiver with the extracted core,
+and signoff/rx_core.toml runs DRC, LVS and extraction on the drawn core and its own supply
+rejection row. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is in signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, juniper_rx |
-| benches/ | ngspice decks of the benches and the shared front end (photodiode, bond wire, ESD pair, pad) |
-| juniper_rx/ | the sizing tables and sweep, the production trim procedure, and the measurement code |
+| spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, juniper_rx (with the pedestal reference) |
+| layout/ | the script that draws rx_core from the kit's PCells, and its netlist reader |
+| benches/ | ngspice decks of the benches, one short deck a block in benches/blocks/, and the shared front end (photodiode, bond wire, ESD pair, pad) |
+| juniper_rx/ | the sizing tables and sweeps, the production trim procedure, the measurement code and the record generators |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases) and the planted faults |
-| doc/ | the datasheet, the design review, the design failures and the plots |
+| doc/ | the datasheet, the design review, the design failures, the crossed-corner and 300-sample records, and the plots |
