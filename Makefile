@@ -51,7 +51,7 @@ clean:
 crossed:
 	$(PYTHON) -m juniper_rx.crossed
 
-# 300 samples of psrr and offset at slow_cold, about 8 minutes; writes doc/mismatch_300.rst
+# 300 samples of psrr and offset at slow_cold, about 50 minutes at 2 simulations at a time; writes doc/mismatch_300.rst
 mismatch300:
 	$(PYTHON) -m juniper_rx.mismatch
 
