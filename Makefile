@@ -69,7 +69,7 @@ signoff: layout
 
 # LOW LIGHT
 # The eye at 5 uA average (0 to 10 uA PRBS-7) on the two samples with the least and the two with the
-# most sink current at 0 uA, of the offset bench's 30 at slow_cold. About 20 minutes; not in CI.
+# most sink current at 0 uA, of the offset bench's 30 at slow_cold. About 9 minutes; not in CI.
 .PHONY: eye_low_light
 
 eye_low_light: stimuli

@@ -105,7 +105,7 @@ in $PDK_ROOT come with it):
 | `make chain` | CTLE feedback and boost over six corners, about 10 minutes | doc/datasheet.rst |
 | `make crossed` | every block bench at the locked and crossed corners, under a minute | doc/crossed_corners.rst |
 | `make mismatch300` | 300 samples of psrr and offset at slow_cold; 19 minutes with `python3 -m juniper_rx.mismatch --jobs 6` | doc/mismatch_300.rst |
-| `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 20 minutes | doc/design_review.rst |
+| `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 9 minutes | doc/design_review.rst |
 | `make layout-png` | the layout plot | doc/layout.png |
 | `make tables` | the gm/ID and inverter tables in build/tables | |
 
