@@ -294,6 +294,19 @@ Re-enable after a freeze
   to the held levels, because its hold nodes float at DC, and on the extracted core
   ``.option noopiter``, because its first Newton step met a singular matrix.
 
+Planted fault stopped the stability bench
+-----------------------------------------
+
+- Failed: with the op-amp inputs swapped, the faults check of signoff/juniper_rx.toml reported an
+  error instead of a catch, because the stability command stopped on the first loop it could not
+  judge.
+- Cause: in the faulted copy the offset loop latches and drives the main TIA out of its linear
+  range, so at codes 6 and 7 the TIA's loop gain never reaches 1 (0.78 and 0.38 at 1 MHz), and the
+  margin measurement raises for a negative-feedback loop with no crossing.
+- Fix: a loop that cannot be judged prints nan, which signoff takes as no value, so its row fails
+  while the other loops are still measured; a failed simulation still stops the command. The
+  faulted copy now fails dcoc_phase_margin and the fault is caught.
+
 Supply rejection through the op-amp's mirror
 --------------------------------------------
 

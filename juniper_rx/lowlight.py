@@ -6,9 +6,9 @@ from pathlib import Path
 
 from juniper_rx import ngspice
 from juniper_rx.eye import eye
+from juniper_rx.mismatch import RecordError, sample_figures
 from juniper_rx.prbs import prbs
 
-SAMPLE = re.compile(r"_sample_(\d+)$")
 RATE = 1.25e9
 START = 20e-9
 # the eye deck must reproduce the offset bench's sample, checked on vos at 5 uA
@@ -17,20 +17,16 @@ AGREEMENT_MV = 0.2
 
 def figures(folder, names=("sink_0ua_ua", "vos_5ua_mv")):
     """{sample: {name: value}} from the run logs of a mismatch run of the offset bench."""
+    try:
+        samples = sample_figures(folder)
+    except RecordError as exc:
+        raise ngspice.SimulationError(f"{folder}: {exc}") from exc
     found = {}
-    for log in sorted(Path(folder).glob("*_sample_*/run.log")):
-        sample = int(SAMPLE.search(log.parent.name).group(1))
-        values = {}
-        for line in log.read_text().splitlines():
-            match = ngspice.FIGURE.match(line)
-            if match and match.group(1) in names:
-                values[match.group(1)] = float(match.group(2))
+    for sample, values in samples.items():
         missing = [name for name in names if name not in values]
         if missing:
-            raise ngspice.SimulationError(f"{log} lacks {', '.join(missing)}")
-        found[sample] = values
-    if not found:
-        raise ngspice.SimulationError(f"{folder} holds no sample of the offset bench")
+            raise ngspice.SimulationError(f"sample {sample} under {folder} lacks {', '.join(missing)}")
+        found[sample] = {name: values[name][-1] for name in names}
     return found
 
 

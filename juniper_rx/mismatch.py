@@ -46,10 +46,15 @@ def read_samples(folder, bench, corner=CORNER):
     root = Path(folder) / "spec" / bench
     if not root.is_dir():
         raise RecordError(f"{root} is missing")
+    return sample_figures(root, corner)
+
+
+def sample_figures(root, corner=None):
+    """{sample: {name: [values]}} from the run logs of one bench's mismatch run, of one corner or any."""
     samples = {}
-    for path in sorted(root.iterdir()):
+    for path in sorted(Path(root).iterdir()) if Path(root).is_dir() else []:
         m = SAMPLE_FOLDER.match(path.name)
-        if not m or m.group("corner") != corner:
+        if not m or (corner is not None and m.group("corner") != corner):
             continue
         log = path / "run.log"
         if not log.is_file():
@@ -66,7 +71,7 @@ def read_samples(folder, bench, corner=CORNER):
             figures.setdefault(found.group(1), []).append(value)
         samples[int(m.group("number"))] = figures
     if not samples:
-        raise RecordError(f"no {corner} samples under {root}")
+        raise RecordError(f"no {corner or ''} samples under {root}".replace("  ", " "))
     return samples
 
 
