@@ -30,7 +30,7 @@ the receiver stays schematic with estimated wire loads.
 The CTLE's TIS feedback is an rppd in parallel with a transmission gate of Gm1's length, so the
 CTLE's gain is largely a ratio of like devices and follows neither the supply nor the temperature
 much. Every locked corner and the crossed corners slow_hot (ss, 1.08 V, 85 C), fast_cold (ff,
-1.32 V, 0 C) and fast_low_hot (ff, 1.08 V, 85 C) trim to a code from 2 to 6.
+1.32 V, 0 C) and fast_low_hot (ff, 1.08 V, 85 C) trim to a code from 2 to 6 in the CI run below.
 
 ## Results
 
