@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup stimuli tables sizing chain test signoff check eye clean
+.PHONY: all setup stimuli tables sizing chain model test signoff check eye clean
 
 all: stimuli
 
@@ -25,6 +25,13 @@ sizing:
 chain:
 	$(PYTHON) -m juniper_rx.sizing --chain --out build/sizing
 
+# behavioural model, compiled from source
+model: build/model/juniper_rx.osdi
+
+build/model/juniper_rx.osdi: model/juniper_rx.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # MAIN JOB
 eye: stimuli layout
 	signoff sim signoff/juniper_rx.toml eye --corner $(CORNER)
@@ -35,7 +42,7 @@ eye: stimuli layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimuli
+signoff: stimuli model
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -54,6 +61,33 @@ crossed:
 # 300 samples of psrr and offset at slow_cold, about 50 minutes at 2 simulations at a time; writes doc/mismatch_300.rst
 mismatch300:
 	$(PYTHON) -m juniper_rx.mismatch
+
+# DATASHEET PLOTS
+# trim and psrr at the locked corners on the extracted core, then the plots in doc/;
+# about 11 and 6 minutes at 2 simulations at a time
+.PHONY: plots
+
+plots: layout
+	signoff sim signoff/juniper_rx.toml trim --corner tt,slow_cold,fast_hot -j 1 --out build/plots/trim
+	signoff sim signoff/juniper_rx.toml psrr --corner tt,slow_cold,fast_hot -j 2 --out build/plots/psrr
+	$(PYTHON) -m juniper_rx.plots response --runs build/plots/trim --out doc/response.png
+	$(PYTHON) -m juniper_rx.plots noise --runs build/plots/trim --out doc/noise_density.png
+	$(PYTHON) -m juniper_rx.plots psrr --runs build/plots/psrr --out doc/psrr.png
+
+# DATASHEET TABLES
+# from a whole run of signoff/juniper_rx.toml; RUN names it in the generated files
+RUN ?= signoff run signoff/juniper_rx.toml
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) -m juniper_rx.datasheet --runs build/signoff/juniper_rx/spec --name "$(RUN)" --out doc/
+
+# CONTROL REGISTER
+# stock OpenROAD flow of rx_ctrl at the slow and fast corners, about 2 minutes; output in build/flow
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m juniper_rx.flow --run
 
 # LAYOUT
 .PHONY: layout layout-png

@@ -37,6 +37,7 @@ foreach current 20u 120u
     end
     ac dec 20 1k 200meg
     let gain = db((v(out_p)-v(out_n))/v(vdd))
+    wrdata gain_{$bit}{$bit}{$bit}_{$current}.dat gain
     meas ac gain_db max gain
     echo "# code $bit$bit$bit at $current"
     print gain_db

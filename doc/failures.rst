@@ -333,3 +333,58 @@ Block benches
   the filter resistor at fast_hot, with its output held by a DC-only loop. A .nodeset on the output,
   the sink gate and the zero node cured it. The bias bench met the same with the op-amp as an
   open-loop load, and now connects it as a follower.
+
+Model time step at a pin edge
+-----------------------------
+
+- Failed: with the first model, the logic bench stopped at the first trim pin edge with "timestep
+  too small" at the model's implicit equation; a code change alone took 4,600 to 180,000 steps over
+  50 ns.
+- Cause: the TIA's charge terms were divided by w0, which follows the trim pins, so every pin edge
+  moved the charge and OpenVAF's implicit equations.
+- Fix: the charge terms are scaled by a fixed 2 pi 1 GHz and w0 multiplies the other terms, which
+  leaves the equations unchanged (equal AC at every code); a code change now takes 70 to 80 steps.
+  The model also had no DC solution with dcoc_en low, and its frozen loop now keeps 1e-9 of the
+  closed loop's terms.
+
+CTLE form of the model
+----------------------
+
+- Failed: a gain, one zero and two real poles missed the CTLE's in-place response by 63 to 105 %
+  up to 2 to 4 GHz at tt, and the whole model then read a bandwidth 22 to 36 % low.
+- Cause: the TIS stage's feedback gives a complex pole pair (Q near 0.86 at tt), and the boost
+  through C_hp a zero and pole near 0.3 GHz.
+- Fix: the CTLE is a gain, the boost's zero and pole and a pole pair (fit.ctle_pair), and the
+  follower a pole pair, its input RC and the follower pole together.
+
+Fit band of the model
+---------------------
+
+- Failed: with the signal path fitted from 20 MHz to a fixed 2 GHz, the CTLE fit missed by 20 % at
+  slow_cold, whose bandwidth is 0.79 to 1.03 GHz, and the bench stopped.
+- Cause: above one and a half times the bandwidth the blocks' higher poles show, and at slow_cold
+  2 GHz lies well above that.
+- Fix: the band ends at 1.5 times the receiver's bandwidth at that code and corner. The bandwidth
+  errors are then -2.3 to +0.8 % at slow_cold, -2.0 to -1.4 % at tt and -3.2 to +0.5 % at fast_hot
+  (``signoff sim ... model``, extracted core).
+
+PRBS-15 record of the model
+---------------------------
+
+- Failed: the model's PRBS-15 transient (two periods, 55 us) had not finished after 12 minutes.
+- Cause: a PWL source of 65,000 points, which ngspice searches at every time step.
+- Fix: the photocurrent comes from an XSPICE filesource, which steps through its file; the record
+  takes about a minute.
+
+R_F fault drawn in the layout alone
+-----------------------------------
+
+- Failed: the planted fault that lengthens the TIA's fixed R_F leg tenfold in layout/core.py alone
+  was to fail the transimpedance row, but no bench ran on it.
+- Cause: the extraction that juniper_rx.toml simulates matches the layout against the schematic
+  first, and that match compares each rppd's W and L ("XTM/XR0 is rppd W=2 L=17.2 in the
+  schematic and W=2 L=171.73 in the layout").
+- Fix: two faults. rf_leg_ten_times enters R_0 ten times too long in spice/tia.spice; the core is
+  drawn from that netlist, so it matches, and the transimpedance row fails on the extracted core
+  (63.3 dBOhm at code 0 at tt). rf_leg_drawn_long keeps the layout-only slip and is caught by lvs in
+  signoff/rx_core.toml.

@@ -1,0 +1,4 @@
+* The cells of bench trim
+* rx_core, extracted by Magic
+.subckt rx_core in vdd vss
+.ends rx_core
