@@ -33,10 +33,13 @@ build/model/juniper_rx.osdi: model/juniper_rx.va
 	openvaf $< -o $@
 
 # MAIN JOB
+# Away from tt the sim also holds the tt-only power row at that corner and exits 1; the plot is
+# still drawn, and the exit status kept.
 eye: stimuli layout
-	signoff sim signoff/juniper_rx.toml eye --corner $(CORNER)
+	signoff sim signoff/juniper_rx.toml eye --corner $(CORNER); status=$$?; \
 	SIGNOFF_DIR=build/signoff/juniper_rx.sim.eye/spec/eye/$(CORNER) \
-		$(PYTHON) -m juniper_rx.eye --order 7 --rate 1.25e9 --start 20n --plot doc/eye_$(CORNER).png
+		$(PYTHON) -m juniper_rx.eye --order 7 --rate 1.25e9 --start 20n --plot doc/eye_$(CORNER).png \
+		&& exit $$status
 
 # TESTS
 test:

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from .noise import _vector
+from .noise import _vector, finite
 
 
 def _record(t, v):
@@ -25,21 +25,11 @@ def _positive(value, name):
     return value
 
 
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number") from exc
-    if not np.isfinite(value):
-        raise ValueError(f"{name} is not finite")
-    return value
-
-
 def sbr_height(t, v, bit_period, pulse_start, baseline=None):
     """Eye height of a single-bit response: main cursor less the sum of |ISI cursors|."""
     t, v = _record(t, v)
     bit_period = _positive(bit_period, "bit_period")
-    pulse_start = _finite(pulse_start, "pulse_start")
+    pulse_start = finite(pulse_start, "pulse_start")
     if not t[0] <= pulse_start < t[-1]:
         raise ValueError(f"pulse start {pulse_start} lies outside the record")
     if baseline is None:
@@ -47,7 +37,7 @@ def sbr_height(t, v, bit_period, pulse_start, baseline=None):
         if before.size == 0:
             raise ValueError("no sample before the pulse to take the baseline from")
         baseline = v[before[-1]]
-    baseline = _finite(baseline, "baseline")
+    baseline = finite(baseline, "baseline")
 
     # main cursor after the pulse starts
     h = v - baseline
@@ -77,7 +67,7 @@ def eye(t, v, bits, bit_period, start, phases=32):
     if bits.min() == bits.max():
         raise ValueError("the pattern holds only one level")
     bit_period = _positive(bit_period, "bit_period")
-    start = _finite(start, "start")
+    start = finite(start, "start")
     if isinstance(phases, bool) or not isinstance(phases, (int, np.integer)) or phases < 1:
         raise ValueError(f"phases {phases!r} must be a positive integer")
     pattern = bits.size * bit_period

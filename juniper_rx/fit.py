@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from juniper_rx import response
-from juniper_rx.noise import _vector
+from juniper_rx.noise import _vector, finite
 
 MIN_POINTS = 5
 TOLERANCE = 0.05
@@ -36,23 +36,13 @@ def _complex(h):
     return h
 
 
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number") from exc
-    if not np.isfinite(value):
-        raise ValueError(f"{name} is not finite")
-    return value
-
-
 def _band(f, h, fmin, fmax):
     f = _frequencies(f)
     h = _complex(h)
     if f.size != h.size:
         raise ValueError("f and h differ in length")
-    low = f[0] if fmin is None else _number(fmin, "fmin")
-    high = f[-1] if fmax is None else _number(fmax, "fmax")
+    low = f[0] if fmin is None else finite(fmin, "fmin")
+    high = f[-1] if fmax is None else finite(fmax, "fmax")
     if not low < high:
         raise ValueError(f"fmin {low:.4g} Hz is not below fmax {high:.4g} Hz")
     inside = (f >= low) & (f <= high)
@@ -242,7 +232,7 @@ def evaluate(model, f, parameters):
     if model not in MODELS:
         raise ValueError(f"no model {model!r}; the models are {', '.join(MODELS)}")
     try:
-        values = [_number(parameters[key], key) for key in MODELS[model].keys]
+        values = [finite(parameters[key], key) for key in MODELS[model].keys]
     except KeyError as exc:
         raise ValueError(f"the {model} parameters lack {exc}") from exc
     return MODELS[model].evaluate(_frequencies(f), *values)
@@ -251,7 +241,7 @@ def evaluate(model, f, parameters):
 def _fit(name, f, h, fmin, fmax, tolerance):
     model = MODELS[name]
     f, h = _band(f, h, fmin, fmax)
-    tolerance = _number(tolerance, "tolerance")
+    tolerance = finite(tolerance, "tolerance")
     if tolerance <= 0:
         raise ValueError(f"tolerance {tolerance} must be positive")
 
@@ -342,7 +332,7 @@ def bandwidth_hz(f, h, reference_hz):
         raise ValueError("f and h differ in length")
     if np.any(h == 0):
         raise ValueError("h is zero at some frequency")
-    reference_hz = _number(reference_hz, "reference")
+    reference_hz = finite(reference_hz, "reference")
     return response.bandwidth(f, 20 * np.log10(np.abs(h)), reference=reference_hz)
 
 

@@ -13,6 +13,16 @@ def _vector(values, name):
     return array
 
 
+def finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name} is not a number") from exc
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
 def integrate(freq, density, fmax=5e9):
     """RMS of a noise density (unit/sqrt(Hz)) integrated in power from freq[0] to fmax."""
     freq = _vector(freq, "freq")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from juniper_rx import ngspice, response
-from juniper_rx.noise import _vector, input_referred, integrate
+from juniper_rx.noise import _vector, finite, input_referred, integrate
 from juniper_rx.trim import CODES, NOISE_FMAX, REFERENCE
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -27,16 +27,6 @@ AGREE_REL = 1e-4
 
 class PlotError(ValueError):
     pass
-
-
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise PlotError(f"{name} is not a number") from exc
-    if not np.isfinite(value):
-        raise PlotError(f"{name} is not finite")
-    return value
 
 
 # MEASUREMENTS
@@ -70,7 +60,10 @@ def worst(values):
     """Key of the highest value."""
     if not isinstance(values, dict) or not values:
         raise PlotError("no values to pick the worst from")
-    checked = {key: _number(value, f"value of {key}") for key, value in values.items()}
+    try:
+        checked = {key: finite(value, f"value of {key}") for key, value in values.items()}
+    except ValueError as exc:
+        raise PlotError(str(exc)) from exc
     return max(checked, key=checked.get)
 
 

@@ -5,20 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from juniper_rx import ngspice, response
-from juniper_rx.noise import _vector, input_referred, integrate
+from juniper_rx.noise import _vector, finite, input_referred, integrate
 from juniper_rx.receiver import OP_CHECK, Setting, receiver
 
 CODES = range(8)
-
-
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number") from exc
-    if not np.isfinite(value):
-        raise ValueError(f"{name} is not finite")
-    return value
 
 
 def _code(value, name):
@@ -45,12 +35,12 @@ def step(t, v, edges, dwell):
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must rise strictly")
     try:
-        edges = [_number(edge, "edge") for edge in edges]
+        edges = [finite(edge, "edge") for edge in edges]
     except TypeError as exc:
         raise ValueError("edges must be three times") from exc
     if len(edges) != 3:
         raise ValueError("edges must be three times")
-    dwell = _number(dwell, "dwell")
+    dwell = finite(dwell, "dwell")
     if dwell <= 0:
         raise ValueError("dwell must be positive")
     if edges[1] < edges[0] + dwell or edges[2] < edges[1] + dwell:
@@ -66,8 +56,8 @@ def step(t, v, edges, dwell):
 
 def zt_dbohm(step_v, delta_i):
     """Transimpedance in dBohm from an output step and its current step."""
-    step_v = _number(step_v, "step")
-    delta_i = _number(delta_i, "current step")
+    step_v = finite(step_v, "step")
+    delta_i = finite(delta_i, "current step")
     if step_v <= 0:
         raise ValueError(f"output step {step_v} V is not positive")
     if delta_i <= 0:
@@ -77,10 +67,10 @@ def zt_dbohm(step_v, delta_i):
 
 def predicted_db(zt_reset_db, code, reset_code=4, leg_ratio=1 / 7):
     """Transimpedance at a code scaled from the one measured at the reset code."""
-    zt_reset_db = _number(zt_reset_db, "reset transimpedance")
+    zt_reset_db = finite(zt_reset_db, "reset transimpedance")
     code = _code(code, "code")
     reset_code = _code(reset_code, "reset code")
-    leg_ratio = _number(leg_ratio, "leg ratio")
+    leg_ratio = finite(leg_ratio, "leg ratio")
     if leg_ratio <= 0:
         raise ValueError("leg ratio must be positive")
 
@@ -92,7 +82,7 @@ def predicted_db(zt_reset_db, code, reset_code=4, leg_ratio=1 / 7):
 
 def predict_code(zt_reset_db, target_db=60.0, reset_code=4, leg_ratio=1 / 7):
     """Code whose predicted transimpedance is nearest the target."""
-    target_db = _number(target_db, "target")
+    target_db = finite(target_db, "target")
     predicted = {code: predicted_db(zt_reset_db, code, reset_code, leg_ratio) for code in CODES}
     return best_code(predicted, target_db)
 
@@ -101,8 +91,8 @@ def best_code(measured, target_db=60.0):
     """Code with the transimpedance nearest the target, ties to the lower code."""
     if not isinstance(measured, dict) or not measured:
         raise ValueError("no measured codes")
-    target_db = _number(target_db, "target")
-    distance = {_code(code, "code"): abs(_number(zt, f"transimpedance at code {code}") - target_db)
+    target_db = finite(target_db, "target")
+    distance = {_code(code, "code"): abs(finite(zt, f"transimpedance at code {code}") - target_db)
                 for code, zt in measured.items()}
     return min(sorted(distance), key=lambda code: distance[code])
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from juniper_rx.eye import _column, _finite, _positive, _record, eye
+from juniper_rx.eye import _column, _positive, _record, eye
+from juniper_rx.noise import finite
 
 WINDOW = 15                 # longest run of PRBS-15
 
@@ -38,8 +39,8 @@ def wander(t, v, bits, bit_period, start, window=WINDOW, latency_s=None, phase_s
             best, polarity = inverted, -1.0
     if latency_s is None:
         latency_s, phase_s = best["latency_s"], best["phase_s"]
-    latency_s = _finite(latency_s, "latency")
-    phase_s = _finite(phase_s, "phase")
+    latency_s = finite(latency_s, "latency")
+    phase_s = finite(phase_s, "phase")
     if latency_s < 0 or not 0 <= phase_s < bit_period:
         raise ValueError("latency must not be negative and the phase must lie within one bit")
 
