@@ -1,11 +1,19 @@
 juniper-rx datasheet
 ====================
 
-juniper-rx turns the photocurrent of a wire-bonded photodiode into a pseudo-differential voltage for
-a 1.25 Gb/s NRZ slicer. The row results at every corner are in the README's results table. This
-sheet gives the pins, the trim and the currents, from the same ``signoff run
-signoff/juniper_rx.toml``, which simulates the extracted rx_core (capacitance only) with the rest
-of the receiver as schematic with estimated wire loads.
+juniper-rx is the optical receiver front end of a 1.25 Gb/s NRZ short-reach link chip, a hard macro
+on IHP SG13G2 from 1.2 V sg13_lv devices. It takes the photocurrent of a wire-bonded photodiode and
+gives a pseudo-differential voltage for the link chip's slicer. An inverter shunt-feedback TIA with
+a 3-bit R_F trim, a matched dummy TIA, an inverter TAS-TIS CTLE and source followers make the signal
+path, and a DC offset cancellation loop with an enable pin sinks the average photocurrent at the
+input. A control register, rx_ctrl, is delivered as SystemVerilog for the link chip's logic, and a
+Verilog-A model for system simulation.
+
+Unless a figure says otherwise, it comes from ``signoff run signoff/juniper_rx.toml`` in CI, which
+simulates the netlist extracted from rx_core's layout (capacitance only) with the rest of the
+receiver as schematic with estimated wire loads. The receiver is then fed by the bench's front end:
+a 0.9 A/W photodiode of 100 fF, a 400 pH bond wire, the kit's 2 kV ESD pair and a pad of 40 fF, the
+supply through 0.1 Ohm, and 50 fF on each output.
 
 Pins
 ----
@@ -21,16 +29,112 @@ Pins
      - photocurrent 0 to 120 uA DC plus signal; sits at the TIA inverter's trip point
    * - out_p, out_n
      - analog outputs
-     - common mode 0.15 to 0.45 V, 50 fF each
+     - common mode 0.15 to 0.45 V, 50 fF each; out_p - out_n rises with light
    * - t0, t1, t2
      - digital inputs, 1.2 V
-     - R_F trim code; 0 lowest R_F, 4 at reset, 7 highest
+     - R_F trim code, t0 the LSB; 0 lowest R_F, 4 at reset, 7 highest
    * - dcoc_en
      - digital input, 1.2 V
-     - 1 closes the offset loop, 0 holds the sink gate
+     - 1 closes the offset loop, 0 holds the sink gate and parks the op-amp
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
+
+Control register
+----------------
+
+rx_ctrl (rtl/rx_ctrl.sv) sits in the link chip's register bus on a 100 MHz register clock and drives
+t0 to t2 and dcoc_en. A write takes effect at the rising clock edge with cfg_we high, and cfg_rdata
+always returns the register. rst_n is asynchronous and leaves code 4 with the loop closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - register clock, 100 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - cfg_we
+     - input
+     - write enable, sampled at the rising edge of clk
+   * - cfg_wdata[3:0]
+     - input
+     - value to write
+   * - cfg_rdata[3:0]
+     - output
+     - register contents
+   * - trim[2:0]
+     - output
+     - to t2, t1, t0
+   * - dcoc_en
+     - output
+     - to dcoc_en
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Name
+     - Reset
+     - Access
+     - Function
+   * - [2:0]
+     - trim
+     - 4
+     - read and write
+     - R_F trim code
+   * - [3]
+     - dcoc_en
+     - 1
+     - read and write
+     - 1 closes the offset loop, 0 freezes it
+
+The bench ``python3 -m juniper_rx.logic`` (the logic bench in CI) runs rx_ctrl under d_cosim in
+ngspice, driving the model's pins through 1 kOhm with 50 ps edges. It resets the register, writes
+every code and a freeze and a re-enable on the bus, reads each back, and checks the pins, the
+model's step at each code against the model's own parameters (within 1 %), the output held while
+frozen and its return after the re-enable: 44 checks, 0 failures. A reset test
+in Icarus alone counts 0 outputs that are X or Z after reset. The stock OpenROAD flow
+(``make flow``, flow/rx_ctrl.sh) routes rx_ctrl on ihp-sg13g2 in 33 cells and 486 um2 of cells
+with no router violation; timed with the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty
+one at a time, with a 5 % derate, the worst setup slack is 2.64 ns (slow) and the worst hold slack
+0.128 ns (fast). The SDC gives the bus 6 ns of each cycle outside rx_ctrl and the receiver's pins
+2 ns.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the locked corners, tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs
+passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), at 20 uA average photocurrent with the
+loop on, and typ is tt. The table is generated from the CI run named in its first line
+(``make datasheet``). Start-up reads 0 us where the re-enable after a freeze at constant light never
+leaves the 5 mV band.
+
+.. include:: electrical.rst
+
+The noise density and the response at each corner are below, from ``make plots`` (``signoff sim``
+of the trim bench at the three corners, extracted core); their integrated noise and bandwidth equal
+the CI run's. slow_cold peaks by 2.0 dB near 0.5 GHz at its trimmed code.
+
+.. image:: response.png
+
+.. image:: noise_density.png
+
+The eye at fast_hot, the corner with the least eye over noise, is from ``make eye CORNER=fast_hot``
+(extracted core): 8.59 mV of eye height over 0.53 mVrms of noise, 0 bit errors.
+
+.. image:: eye_fast_hot.png
+
+Supply rejection over frequency, from ``make plots`` (``signoff sim`` of the psrr bench, 30 samples
+at each corner, extracted core), is worst between 300 kHz and 1 MHz, with every sample's worst case
+at code 7 and 120 uA:
+
+.. image:: psrr.png
 
 Trim
 ----
@@ -128,6 +232,53 @@ crossed ones (slow_cold at 85 C is ss, 1.08 V, 85 C; fast_hot at 0 C is ff, 1.32
 1.08 V is ff, 1.08 V, 85 C) trim to a code from 2 to 6, leaving codes 0, 1 and 7 spare. The
 hold node drooped by 0.09 mV/us at fast_hot during the procedure. The spread at code 4 is 3.9 dB
 over these six corners, against 6.3 dB for the first cut.
+
+In the link chip the procedure runs through rx_ctrl: a write with dcoc_en 0 and the present code
+freezes the loop, writes with dcoc_en 0 step through the codes while the light is stepped, and a
+write of the chosen code with dcoc_en 1 closes the loop again.
+
+Model
+-----
+
+model/juniper_rx.va is a behavioural model of the whole receiver in Verilog-A, for system simulation
+of the link. ``make model`` compiles it with OpenVAF to build/model/juniper_rx.osdi. Its equations
+are:
+
+- the TIA, Zt(s) = rt_k / (1 + s/(q_k w0_k) + s^2/w0_k^2) at trim code k, acting on the photocurrent
+  less the sink current; the photodiode, bond wire and pad of the front end above are inside its
+  poles, so the in pin takes the photocurrent itself;
+- the CTLE, ctle_gain (1 + s/w_z) / ((1 + s/w_p) (1 + s/(ctle_q2 w_2) + s^2/w_2^2)), the boost's
+  zero and pole and the TIS stage's pole pair;
+- the follower, buf_gain / (1 + s/(buf_q w_f) + s^2/w_f^2), its input RC and source follower;
+- the offset loop, the op-amp integrator int_a0 / (1 + s int_a0/w_u) on out_p - out_n, the
+  low-pass 1 / (1 + s/w_lpf) to the sink gate, and the sink, gm_sink, at the TIA input; dcoc_en low
+  holds both states;
+- supply coupling, psr_p and psr_n from vdd to each output, fitted at 100 MHz;
+- pins t0 to t2 and dcoc_en switch smoothly about half the supply, so a code change is continuous.
+
+The model bench (``python3 -m juniper_rx.model``, the model bench in CI) fits every parameter at
+each corner. It simulates the whole receiver on the extracted core at every code, takes each block's
+response in place as the ratio of the voltages at its ports, so each block carries its real load, and
+fits them from 20 MHz to one and a half times the receiver's bandwidth at that code. The operating
+points at 20 and 100 uA give the levels and gm_sink, and an AC from vdd gives the supply coupling.
+It then runs the model against the transistors at every code (the largest bandwidth error at each
+corner is in the table below, and in the electrical characteristics), and a PRBS-15 eye of the
+model at 1.25 Gb/s with the loop on. Each corner's fitted card is left in the run folder
+(build/signoff/juniper_rx/spec/model/CORNER/juniper_rx.model after ``signoff run``), and the
+model's defaults are the tt fit.
+
+.. include:: model_parameters.rst
+
+To use it in ngspice, load the compiled model with ``pre_osdi build/model/juniper_rx.osdi`` in a
+.control block (or an ``osdi`` line in .spiceinit), give the card of the corner wanted, and place
+it with an N element::
+
+    .model jrx juniper_rx_model rt4=1483.24 ...
+    Nrx in out_p out_n t0 t1 t2 dcoc_en vdd vss jrx
+
+The model is linear about its operating point at 20 uA. It leaves out noise, mismatch and its
+offset, the sink's limits at 0 and 120 uA, the rails and the supply's effect on the gain, and it
+gives the supply coupling as one gain fitted at 100 MHz.
 
 Supply power
 ------------

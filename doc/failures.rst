@@ -388,3 +388,14 @@ R_F fault drawn in the layout alone
   drawn from that netlist, so it matches, and the transimpedance row fails on the extracted core
   (63.3 dBOhm at code 0 at tt). rf_leg_drawn_long keeps the layout-only slip and is caught by lvs in
   signoff/rx_core.toml.
+
+Layout builds side by side
+--------------------------
+
+- Failed: with two layout faults in signoff/rx_core.toml, the build of missing_contact stopped with
+  "No such file or directory: '/tmp/via_stack_code_pre.py'", which the faults check counts as no
+  catch.
+- Cause: the kit's PCell library writes each preprocessed module under one fixed name in the
+  temporary folder and removes it after import, and the faults are built at the same time.
+- Fix: layout/core.py gives the library a temporary folder of its own for the import. Three builds
+  started together then all finished.

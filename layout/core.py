@@ -1,7 +1,9 @@
 import argparse
 import math
 import os
+import shutil
 import sys
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -179,7 +181,17 @@ class Kit:
         python = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
         sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
         import klayout.db
-        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+        # The kit's library writes its preprocessed modules under one fixed name in the temporary
+        # folder and removes them, so two builds at once (faults are built side by side) remove each
+        # other's. Each build takes a temporary folder of its own.
+        shared = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="rx_core_pcells_")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = shared
         self.db = klayout.db
         self.folder = folder
         self.cells = {}

@@ -41,9 +41,11 @@ loads. The schematic figures come from `signoff sim signoff/juniper_rx.toml BENC
 --schematic`, the same benches with rx_core's schematic, which carries no wire loads. Each figure is
 the worst of its row at the corner named, where the extracted run found its worst. The corners are
 tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
-passives). The last lines of the runs are `SIGNOFF OPEN juniper_rx` and `SIGNOFF PASS rx_core`, so
-juniper-rx is **not signed off**: the model, the control register and its flow are not built, and
-they are listed in signoff/pending.
+passives). The last lines of the runs are `SIGNOFF PASS juniper_rx` and `SIGNOFF PASS rx_core`, and
+signoff/pending is empty. The model rows compare the Verilog-A model with the extracted core, and
+the control register's rows come from its RTL and its routed netlist. The whole set of
+characteristics, the register map and the model's parameters are in the
+[datasheet](doc/datasheet.rst).
 
 | Row | Limit | Worst corner | Schematic | Extracted | Status |
 |---|---|---|---|---|---|
@@ -68,7 +70,13 @@ they are listed in signoff/pending.
 | Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.501, 0.504 | 0.501, 0.501 | met |
 | Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 57.98 to 61.90 | 58.03 to 61.96 | stretch |
 | Chain offset referred to the input, sigma (uA) | printed | tt | 4.89 | 3.68 | stretch |
+| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot, code 7 | not run | −3.23 | met |
+| Control register bench failures (44 checks) | 0 | no corner | — | 0 | met |
+| Outputs unknown after reset in Icarus | 0 | no corner | — | 0 | met |
+| Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | — | 2.64, 0.128 | met |
+| Router violations of rx_ctrl | 0 | | — | 0 | met |
 | Eye height at 2.5 Gb/s (mV) | > 0 | tt | not run | −0.29 | stretch, missed |
+| Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | not run | 8.37 | stretch |
 
 The peaking after trim is 1.66 dB at tt, 2.02 dB at slow_cold and 0.90 dB at fast_hot (extracted),
 over the 1 dB aimed at; doc/failures.rst has the attempts. `bash .ci/run` took 14 minutes 52 s on
@@ -90,8 +98,9 @@ The eye above is the main job's output at tt (`make eye`, extracted core), 10 uA
 
 ## Set-up and use
 
-Two commands do the whole set-up on a fresh machine of the chip kind (ngspice, signoff and the IHP kit
-in $PDK_ROOT come with it):
+Two commands do the whole set-up on a fresh machine of the chip kind (ngspice, OpenVAF, Icarus
+Verilog, Yosys, OpenROAD with its flow in $FLOW_HOME, signoff and the IHP kit in $PDK_ROOT come with
+it):
 
     make setup eye      # installs the Python packages and runs the main job: the eye bench at tt and its plot
     bash .ci/run        # installs what it uses and runs the tests: make check
@@ -108,6 +117,11 @@ in $PDK_ROOT come with it):
 | `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 9 minutes | doc/design_review.rst |
 | `make layout-png` | the layout plot | doc/layout.png |
 | `make tables` | the gm/ID and inverter tables in build/tables | |
+| `make model` | compiles model/juniper_rx.va with OpenVAF to build/model/juniper_rx.osdi (also part of `make check`) | |
+| `make flow` | the stock OpenROAD flow of rx_ctrl with timing at the slow and fast corners, about 2 minutes | doc/datasheet.rst |
+| `make plots` | trim and psrr at the locked corners, then the response, noise density and supply rejection plots, about 17 minutes | doc/response.png, doc/noise_density.png, doc/psrr.png |
+| `make eye CORNER=fast_hot` | the eye bench at a corner and its plot | doc/eye_fast_hot.png |
+| `make datasheet` | the electrical and model-parameter tables from the last whole run of signoff/juniper_rx.toml | doc/electrical.rst, doc/model_parameters.rst |
 
 ### signoff
 
@@ -125,8 +139,11 @@ everything that failed is in signoff/pending.
 |---|---|
 | spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, juniper_rx (with the pedestal reference) |
 | layout/ | the script that draws rx_core from the kit's PCells, and its netlist reader |
-| benches/ | ngspice decks of the benches, one short deck a block in benches/blocks/, and the shared front end (photodiode, bond wire, ESD pair, pad) |
-| juniper_rx/ | the sizing tables and sweeps, the production trim procedure, the measurement code and the record generators |
+| benches/ | ngspice decks of the benches, one short deck a block in benches/blocks/, the shared front end (photodiode, bond wire, ESD pair, pad), and the control register's cosimulation wrapper and reset test in benches/logic/ |
+| juniper_rx/ | the sizing tables and sweeps, the production trim procedure, the model fit and its bench, the control register's bench, the measurement code and the record generators |
+| model/ | the Verilog-A model of the receiver |
+| rtl/ | rx_ctrl, the control register in SystemVerilog |
+| flow/ | the script, settings and constraints of rx_ctrl's OpenROAD flow |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases) and the planted faults |
 | doc/ | the datasheet, the design review, the design failures, the crossed-corner and 300-sample records, and the plots |
