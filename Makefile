@@ -66,16 +66,18 @@ mismatch300:
 	$(PYTHON) -m juniper_rx.mismatch
 
 # DATASHEET PLOTS
-# trim and psrr at the locked corners on the extracted core, then the plots in doc/;
-# about 11 and 6 minutes at 2 simulations at a time
+# trim, psrr and the model bench at the locked corners on the extracted core, then the plots in
+# doc/; about 11, 6 and 8 minutes at 2 simulations at a time
 .PHONY: plots
 
-plots: layout
+plots: layout model
 	signoff sim signoff/juniper_rx.toml trim --corner tt,slow_cold,fast_hot -j 1 --out build/plots/trim
 	signoff sim signoff/juniper_rx.toml psrr --corner tt,slow_cold,fast_hot -j 2 --out build/plots/psrr
+	signoff sim signoff/juniper_rx.toml model --corner tt,slow_cold,fast_hot -j 1 --out build/plots/model
 	$(PYTHON) -m juniper_rx.plots response --runs build/plots/trim --out doc/response.png
 	$(PYTHON) -m juniper_rx.plots noise --runs build/plots/trim --out doc/noise_density.png
 	$(PYTHON) -m juniper_rx.plots psrr --runs build/plots/psrr --out doc/psrr.png
+	$(PYTHON) -m juniper_rx.plots model --runs build/plots/model --out doc/model_response.png
 
 # DATASHEET TABLES
 # from a whole run of signoff/juniper_rx.toml; RUN names it in the generated files

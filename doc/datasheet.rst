@@ -269,6 +269,11 @@ model's defaults are the tt fit.
 
 .. include:: model_parameters.rst
 
+The model against the extracted core at code 4, from ``make plots`` (``signoff sim`` of the model
+bench at the three corners), with the offset loop's high-pass below 1 MHz:
+
+.. image:: model_response.png
+
 To use it in ngspice, load the compiled model with ``pre_osdi build/model/juniper_rx.osdi`` in a
 .control block (or an ``osdi`` line in .spiceinit), give the card of the corner wanted, and place
 it with an N element::

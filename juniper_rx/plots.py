@@ -160,6 +160,31 @@ def read_gain(path):
         raise PlotError(f"{path}: {exc}") from None
 
 
+def read_model(folder):
+    """The transistors' and the model's response at the reset code from one model bench run."""
+    folder = Path(folder)
+    log = folder / "command.log"
+    errors = _figures(log).get("bw_error_pct", [])
+    if len(errors) != len(CODES):
+        raise PlotError(f"{log} must print bw_error_pct once for each of the {len(CODES)} codes")
+
+    path = folder / f"blocks_{RESET_CODE}" / "ac.dat"
+    data = ngspice.read_wrdata(path)
+    freq, p_re, p_im, n_re, n_im = _columns(data, ("frequency", "out_p_re", "out_p_im", "out_n_re", "out_n_im"),
+                                            path)
+    transistors = 20 * np.log10(np.abs((p_re - n_re) + 1j * (p_im - n_im)))
+    path = folder / "model_ac" / "model_ac.dat"
+    model_freq, model = _columns(ngspice.read_wrdata(path), ("frequency", f"zt{RESET_CODE}"), path)
+
+    bw = response.bandwidth(freq, transistors, REFERENCE)
+    bw_model = response.bandwidth(model_freq, model, REFERENCE)
+    result = dict(curves={"transistors": (freq, transistors), "model": (model_freq, model)},
+                  netlist=netlist(folder), bw_ghz=bw / 1e9, bw_model_ghz=bw_model / 1e9,
+                  bw_error_pct=100 * (bw_model - bw) / bw)
+    _check(result["bw_error_pct"], errors[RESET_CODE], "bw_error_pct", folder)
+    return result
+
+
 def read_psrr_sample(folder):
     """Gain curves of one psrr run and the case holding its highest gain up to 200 MHz."""
     folder = Path(folder)
@@ -207,6 +232,24 @@ def trim_folders(runs):
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise PlotError(f"no trim run at {', '.join(missing)} under {', '.join(map(str, runs))}")
+    return found
+
+
+def model_folders(runs):
+    """The run folder of each locked corner, from model bench output folders."""
+    found = {}
+    for run in runs:
+        root = _bench_root(run, "model")
+        if not root.is_dir():
+            raise PlotError(f"{root} is missing")
+        for corner in CORNERS:
+            if (root / corner).is_dir():
+                if corner in found:
+                    raise PlotError(f"{corner} is in both {found[corner]} and {root / corner}")
+                found[corner] = root / corner
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise PlotError(f"no model run at {', '.join(missing)} under {', '.join(map(str, runs))}")
     return found
 
 
@@ -295,6 +338,26 @@ def plot_noise(results, path):
                                    "output noise over |Zt|")
 
 
+def plot_model(results, path):
+    plt, figure, axes = _figure()
+    for corner, result in results.items():
+        freq, zt_db = result["curves"]["transistors"]
+        axes.semilogx(freq / 1e9, zt_db, color=COLORS[corner], linewidth=1.5,
+                      label=f"{corner}: {result['bw_ghz']:.3f} GHz, model {result['bw_model_ghz']:.3f} GHz "
+                            f"({result['bw_error_pct']:+.1f} %)")
+        freq, zt_db = result["curves"]["model"]
+        axes.semilogx(freq / 1e9, zt_db, color=COLORS[corner], linewidth=1, linestyle="--")
+    axes.plot([], [], color="0.4", linestyle="--", linewidth=1, label="Verilog-A model")
+    axes.set_xlim(1e-5, 10)
+    axes.set_ylim(20, 66)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("transimpedance (dBOhm)")
+    axes.legend(fontsize=7, loc="lower center")
+    netlist = _one_netlist(results.values())
+    _save(plt, figure, axes, path, f"model bench, {netlist} rx_core (solid) and the model fitted "
+                                   f"to it, code {RESET_CODE}")
+
+
 def plot_psrr(samples, path):
     worst_samples = {corner: worst({n: s["gain_db"] for n, s in runs.items()}) for corner, runs in samples.items()}
     worst_corner = worst({corner: samples[corner][n]["gain_db"] for corner, n in worst_samples.items()})
@@ -328,8 +391,8 @@ def plot_psrr(samples, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m juniper_rx.plots",
-                                     description="Datasheet plots from signoff sim runs of trim and psrr.")
-    parser.add_argument("kind", choices=("response", "noise", "psrr"))
+                                     description="Datasheet plots from signoff runs of trim, psrr and model.")
+    parser.add_argument("kind", choices=("response", "noise", "psrr", "model"))
     parser.add_argument("--runs", nargs="+", required=True,
                         help="output folders of signoff sim (or their spec/BENCH folders)")
     parser.add_argument("--out", required=True, help="PNG to write")
@@ -348,6 +411,13 @@ def main(argv=None):
                 else:
                     lines.append(f"{corner}_noise_uarms = {result['noise_uarms']:.4f}")
             (plot_response if args.kind == "response" else plot_noise)(results, args.out)
+        elif args.kind == "model":
+            results = {corner: read_model(folder) for corner, folder in model_folders(args.runs).items()}
+            for corner, result in results.items():
+                lines += [f"{corner}_bw_ghz = {result['bw_ghz']:.4f}",
+                          f"{corner}_bw_model_ghz = {result['bw_model_ghz']:.4f}",
+                          f"{corner}_bw_error_pct = {result['bw_error_pct']:.3f}"]
+            plot_model(results, args.out)
         else:
             samples = {corner: {number: read_psrr_sample(folder) for number, folder in runs.items()}
                        for corner, runs in psrr_folders(args.runs).items()}

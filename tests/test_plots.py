@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from juniper_rx.ngspice import SimulationError
-from juniper_rx.plots import (CORNERS, PlotError, input_density, integrated_uarms, main, read_psrr_sample,
+from juniper_rx.plots import (CORNERS, PlotError, input_density, integrated_uarms, main, read_model, read_psrr_sample,
                               read_trim, worst)
 
 CASES = Path(__file__).parent / "cases" / "plots"
@@ -157,3 +157,65 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert main(["response", "--runs", str(tmp_path / "trim"), "--out", str(tmp_path / "r.png")]) == 1
     assert "slow_cold, fast_hot" in capsys.readouterr().err
     assert not (tmp_path / "r.png").exists()
+
+
+# MODEL AGAINST THE TRANSISTORS
+
+def one_pole_bandwidth(pole):
+    """Where a single pole falls 3 dB below its gain at the 50 MHz reference."""
+    return pole * np.sqrt((1 + (50e6 / pole) ** 2) * 10 ** 0.3 - 1)
+
+
+def model_run(folder, model_pole=1.1e9, logged=None, codes=8):
+    """A model bench run whose transistors have one pole at 1 GHz and whose model has it at model_pole."""
+    if logged is None:
+        logged = 100 * (one_pole_bandwidth(model_pole) / one_pole_bandwidth(1e9) - 1)
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* rx_core, extracted by Magic\n")
+    errors = [logged if code == 4 else 0.0 for code in range(codes)]
+    (folder / "command.log").write_text("".join(f"bw_error_pct = {value}\n" for value in errors))
+    f = np.logspace(6, 10, 4001)
+    out_n = -1000 / (1 + 1j * f / 1e9)
+    (folder / "blocks_4").mkdir()
+    rows = ["frequency out_p_re out_p_im out_n_re out_n_im"]
+    rows += [f"{x:.10g} 0 0 {y.real:.10g} {y.imag:.10g}" for x, y in zip(f, out_n)]
+    (folder / "blocks_4" / "ac.dat").write_text("\n".join(rows) + "\n")
+    (folder / "model_ac").mkdir()
+    zt = 20 * np.log10(1000 / np.abs(1 + 1j * f / model_pole))
+    rows = ["frequency zt4"] + [f"{x:.10g} {y:.10g}" for x, y in zip(f, zt)]
+    (folder / "model_ac" / "model_ac.dat").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_model_run_known_answer(tmp_path):
+    result = read_model(model_run(tmp_path / "tt"))
+    assert result["bw_ghz"] == pytest.approx(1.0, rel=2e-3)
+    assert result["bw_model_ghz"] == pytest.approx(1.1, rel=2e-3)
+    assert result["bw_error_pct"] == pytest.approx(9.95, abs=0.01)
+
+
+def test_model_run_below_the_transistors_keeps_its_sign(tmp_path):
+    result = read_model(model_run(tmp_path / "tt", model_pole=0.9e9))
+    assert result["bw_error_pct"] == pytest.approx(-9.95, abs=0.01)
+
+
+@pytest.mark.parametrize("pole, logged, codes", [(1.1e9, -10.0, 8), (1.1e9, 20.0, 8), (1.1e9, 10.0, 7)])
+def test_model_run_that_disagrees_with_its_log_fails(tmp_path, pole, logged, codes):
+    with pytest.raises(PlotError):
+        read_model(model_run(tmp_path / "tt", pole, logged, codes))
+
+
+def test_model_run_without_its_model_response_fails(tmp_path):
+    folder = model_run(tmp_path / "tt")
+    (folder / "model_ac" / "model_ac.dat").unlink()
+    with pytest.raises(SimulationError):
+        read_model(folder)
+
+
+def test_model_plot_written(tmp_path, capsys):
+    for corner in CORNERS:
+        model_run(tmp_path / "model" / corner)
+    out = tmp_path / "model.png"
+    assert main(["model", "--runs", str(tmp_path / "model"), "--out", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "slow_cold_bw_error_pct = 9.9" in capsys.readouterr().out

@@ -119,7 +119,7 @@ it):
 | `make tables` | the gm/ID and inverter tables in build/tables | |
 | `make model` | compiles model/juniper_rx.va with OpenVAF to build/model/juniper_rx.osdi (also part of `make check`) | |
 | `make flow` | the stock OpenROAD flow of rx_ctrl with timing at the slow and fast corners, about 2 minutes | doc/datasheet.rst |
-| `make plots` | trim and psrr at the locked corners, then the response, noise density and supply rejection plots, about 17 minutes | doc/response.png, doc/noise_density.png, doc/psrr.png |
+| `make plots` | trim, psrr and the model bench at the locked corners, then the response, noise density, supply rejection and model plots, about 25 minutes | doc/response.png, doc/noise_density.png, doc/psrr.png, doc/model_response.png |
 | `make eye CORNER=fast_hot` | the eye bench at a corner and its plot | doc/eye_fast_hot.png |
 | `make datasheet` | the electrical and model-parameter tables from the last whole run of signoff/juniper_rx.toml | doc/electrical.rst, doc/model_parameters.rst |
 
