@@ -217,11 +217,11 @@ def _bench_root(folder, bench):
     return nested if nested.is_dir() else folder
 
 
-def trim_folders(runs):
-    """The run folder of each locked corner, from trim output folders."""
+def corner_folders(runs, bench):
+    """The run folder of each locked corner, from output folders of a bench without samples."""
     found = {}
     for run in runs:
-        root = _bench_root(run, "trim")
+        root = _bench_root(run, bench)
         if not root.is_dir():
             raise PlotError(f"{root} is missing")
         for corner in CORNERS:
@@ -231,25 +231,7 @@ def trim_folders(runs):
                 found[corner] = root / corner
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
-        raise PlotError(f"no trim run at {', '.join(missing)} under {', '.join(map(str, runs))}")
-    return found
-
-
-def model_folders(runs):
-    """The run folder of each locked corner, from model bench output folders."""
-    found = {}
-    for run in runs:
-        root = _bench_root(run, "model")
-        if not root.is_dir():
-            raise PlotError(f"{root} is missing")
-        for corner in CORNERS:
-            if (root / corner).is_dir():
-                if corner in found:
-                    raise PlotError(f"{corner} is in both {found[corner]} and {root / corner}")
-                found[corner] = root / corner
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise PlotError(f"no model run at {', '.join(missing)} under {', '.join(map(str, runs))}")
+        raise PlotError(f"no {bench} run at {', '.join(missing)} under {', '.join(map(str, runs))}")
     return found
 
 
@@ -401,7 +383,8 @@ def main(argv=None):
     lines = []
     try:
         if args.kind in ("response", "noise"):
-            results = {corner: read_trim(folder) for corner, folder in trim_folders(args.runs).items()}
+            folders = corner_folders(args.runs, "trim")
+            results = {corner: read_trim(folder) for corner, folder in folders.items()}
             for corner, result in results.items():
                 lines.append(f"{corner}_trim_code = {result['code']}")
                 if args.kind == "response":
@@ -412,7 +395,8 @@ def main(argv=None):
                     lines.append(f"{corner}_noise_uarms = {result['noise_uarms']:.4f}")
             (plot_response if args.kind == "response" else plot_noise)(results, args.out)
         elif args.kind == "model":
-            results = {corner: read_model(folder) for corner, folder in model_folders(args.runs).items()}
+            folders = corner_folders(args.runs, "model")
+            results = {corner: read_model(folder) for corner, folder in folders.items()}
             for corner, result in results.items():
                 lines += [f"{corner}_bw_ghz = {result['bw_ghz']:.4f}",
                           f"{corner}_bw_model_ghz = {result['bw_model_ghz']:.4f}",
