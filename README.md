@@ -79,8 +79,8 @@ characteristics, the register map and the model's parameters are in the
 | Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | not run | 8.37 | stretch |
 
 The peaking after trim is 1.66 dB at tt, 2.02 dB at slow_cold and 0.90 dB at fast_hot (extracted),
-over the 1 dB aimed at; doc/failures.rst has the attempts. `bash .ci/run` took 14 minutes 44 s on
-8 cores, with 360 mismatch runs (supply rejection, offset, the core's row and the chain's raw offset,
+over the 1 dB aimed at; doc/failures.rst has the attempts. `bash .ci/run` took 14 min 44 s and
+15 min 42 s in two clean runs on 8 cores, with 360 mismatch runs (supply rejection, offset, the core's row and the chain's raw offset,
 30 samples at three corners each), the model bench at three corners, the flow and five faults.
 
 ![rx_core layout](doc/layout.png)
