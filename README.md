@@ -80,8 +80,9 @@ characteristics, the register map and the model's parameters are in the
 
 The peaking after trim is 1.66 dB at tt, 2.02 dB at slow_cold and 0.90 dB at fast_hot (extracted),
 over the 1 dB aimed at; doc/failures.rst has the attempts. `bash .ci/run` took 14 min 44 s and
-15 min 42 s in two clean runs on 8 cores, with 360 mismatch runs (supply rejection, offset, the core's row and the chain's raw offset,
-30 samples at three corners each), the model bench at three corners, the flow and five faults.
+15 min 42 s in two clean runs on 8 cores, with 360 mismatch runs (supply rejection, offset, the
+core's row and the chain's raw offset, 30 samples at three corners each), the model bench at three
+corners, the flow and five faults.
 
 ![rx_core layout](doc/layout.png)
 
