@@ -45,10 +45,10 @@ def ac_lines(name, probes):
     return "\n".join(lines) + f"\nwrdata {name} {columns}"
 
 
-def block_deck(setting, code):
-    """Small-signal response of every block in place, photocurrent to each probe, loop closed at 20 uA."""
-    body = f"""Vsup vdd 0 dc {{vdd}}
-Iphoto vdd pd dc {I_REF} ac 1
+def ac_deck(setting, title, code, supply_ac, probes, sweep, name):
+    """AC of the whole receiver at 20 uA with the loop closed, from the photocurrent or from the supply."""
+    body = f"""Vsup vdd 0 dc {{vdd}}{" ac 1" if supply_ac else ""}
+Iphoto vdd pd dc {I_REF}{"" if supply_ac else " ac 1"}
 {receiver(code)}
 Xen en vdd 0 pin level=1
 .control
@@ -56,11 +56,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {OP_CHECK}
-save {" ".join(f"v({net})" for net in PROBES.values())}
-ac dec 20 1k 10g
-{ac_lines("ac.dat", PROBES)}
+save {" ".join(f"v({net})" for net in probes.values())}
+ac {sweep}
+{ac_lines(name, probes)}
 .endc"""
-    return setting.deck(f"model: blocks in place at code {code}", body)
+    return setting.deck(f"model: {title}", body)
+
+
+def block_deck(setting, code):
+    """Small-signal response of every block in place, photocurrent to each probe."""
+    return ac_deck(setting, f"blocks in place at code {code}", code, False, PROBES, "dec 20 1k 10g", "ac.dat")
 
 
 def operating_deck(setting):
@@ -84,22 +89,9 @@ set num_threads=1
 
 
 def supply_deck(setting):
-    """Supply to each output in place at the reset code, loop closed at 20 uA."""
-    probes = {"out_p": "out_p", "out_n": "out_n"}
-    body = f"""Vsup vdd 0 dc {{vdd}} ac 1
-Iphoto vdd pd dc {I_REF}
-{receiver(RESET_CODE)}
-Xen en vdd 0 pin level=1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{OP_CHECK}
-save v(out_p) v(out_n)
-ac dec 20 10meg 1g
-{ac_lines("supply.dat", probes)}
-.endc"""
-    return setting.deck("model: supply to each output at the reset code", body)
+    """Supply to each output in place at the reset code."""
+    return ac_deck(setting, "supply to each output at the reset code", RESET_CODE, True,
+                   {"out_p": "out_p", "out_n": "out_n"}, "dec 20 10meg 1g", "supply.dat")
 
 
 def complex_columns(data, key, path):
