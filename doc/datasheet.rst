@@ -94,13 +94,13 @@ always returns the register. rst_n is asynchronous and leaves code 4 with the lo
      - read and write
      - 1 closes the offset loop, 0 freezes it
 
-The bench ``python3 -m juniper_rx.logic`` (the logic bench in CI) runs rx_ctrl under d_cosim in
-ngspice, driving the model's pins through 1 kOhm with 50 ps edges. It resets the register, writes
-every code and a freeze and a re-enable on the bus, reads each back, and checks the pins, the
-model's step at each code against the model's own parameters (within 1 %), the output held while
-frozen and its return after the re-enable: 44 checks, 0 failures. A reset test
-in Icarus alone counts 0 outputs that are X or Z after reset. The stock OpenROAD flow
-(``make flow``, flow/rx_ctrl.sh) routes rx_ctrl on ihp-sg13g2 in 33 cells and 486 um2 of cells
+The bench ``python3 -m juniper_rx.logic`` (the logic bench of ``signoff run`` in CI) runs rx_ctrl
+under d_cosim in ngspice, driving the model's pins through 1 kOhm with 50 ps edges. It resets the
+register, writes every code and a freeze and a re-enable on the bus, reads each back, and checks the
+pins, the model's step at each code against the model's own parameters (within 1 %), the output held
+while frozen and its return after the re-enable: 44 checks, 0 failures. A reset test in Icarus alone
+counts 0 outputs that are X or Z after reset. In the flow bench of the same run, the stock OpenROAD
+flow (``make flow``, flow/rx_ctrl.sh) routes rx_ctrl on ihp-sg13g2 in 33 cells and 486 um2 of cells
 with no router violation; timed with the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty
 one at a time, with a 5 % derate, the worst setup slack is 2.64 ns (slow) and the worst hold slack
 0.128 ns (fast). The SDC gives the bus 6 ns of each cycle outside rx_ctrl and the receiver's pins

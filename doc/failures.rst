@@ -337,9 +337,9 @@ Block benches
 Model time step at a pin edge
 -----------------------------
 
-- Failed: with the first model, the logic bench stopped at the first trim pin edge with "timestep
-  too small" at the model's implicit equation; a code change alone took 4,600 to 180,000 steps over
-  50 ns.
+- Failed: with the first model, the logic bench (``python3 -m juniper_rx.logic``) stopped at the
+  first trim pin edge with "timestep too small" at the model's implicit equation; in decks of the
+  model alone, a code change took 4,600 to 180,000 steps over 50 ns.
 - Cause: the TIA's charge terms were divided by w0, which follows the trim pins, so every pin edge
   moved the charge and OpenVAF's implicit equations.
 - Fix: the charge terms are scaled by a fixed 2 pi 1 GHz and w0 multiplies the other terms, which
@@ -351,7 +351,8 @@ CTLE form of the model
 ----------------------
 
 - Failed: a gain, one zero and two real poles missed the CTLE's in-place response by 63 to 105 %
-  up to 2 to 4 GHz at tt, and the whole model then read a bandwidth 22 to 36 % low.
+  up to 2 to 4 GHz at tt, and the whole model then read a bandwidth 22 to 36 % low (fits of the
+  block files of ``signoff sim signoff/juniper_rx.toml model --corner tt``, extracted core).
 - Cause: the TIS stage's feedback gives a complex pole pair (Q near 0.86 at tt), and the boost
   through C_hp a zero and pole near 0.3 GHz.
 - Fix: the CTLE is a gain, the boost's zero and pole and a pole pair (fit.ctle_pair), and the
@@ -386,16 +387,18 @@ R_F fault drawn in the layout alone
   schematic and W=2 L=171.73 in the layout").
 - Fix: two faults. rf_leg_ten_times enters R_0 ten times too long in spice/tia.spice; the core is
   drawn from that netlist, so it matches, and the transimpedance row fails on the extracted core
-  (63.3 dBOhm at code 0 at tt). rf_leg_drawn_long keeps the layout-only slip and is caught by lvs in
+  (63.3 dBOhm at code 0 at tt in ``signoff sim ... trim`` on a patched copy; 61.04 to 66.45 dBOhm
+  over the corners in the faults check of ``signoff run``). rf_leg_drawn_long keeps the layout-only slip and is caught by lvs in
   signoff/rx_core.toml.
 
 Layout builds side by side
 --------------------------
 
-- Failed: with two layout faults in signoff/rx_core.toml, the build of missing_contact stopped with
+- Failed: with two layout faults in signoff/rx_core.toml (``signoff run signoff/rx_core.toml`` in
+  ``bash .ci/run``), the build of missing_contact stopped with
   "No such file or directory: '/tmp/via_stack_code_pre.py'", which the faults check counts as no
   catch.
 - Cause: the kit's PCell library writes each preprocessed module under one fixed name in the
   temporary folder and removes it after import, and the faults are built at the same time.
 - Fix: layout/core.py gives the library a temporary folder of its own for the import. Three builds
-  started together then all finished.
+  started together by hand then all finished, and both faults were caught in the next CI run.
