@@ -38,7 +38,7 @@ build/model/juniper_rx.osdi: model/juniper_rx.va
 eye: stimuli layout
 	signoff sim signoff/juniper_rx.toml eye --corner $(CORNER); status=$$?; \
 	SIGNOFF_DIR=build/signoff/juniper_rx.sim.eye/spec/eye/$(CORNER) \
-		$(PYTHON) -m juniper_rx.eye --order 7 --rate 1.25e9 --start 20n --plot doc/eye_$(CORNER).png \
+		$(PYTHON) -m juniper_rx.eye --pattern prbs7_1g25 --plot doc/eye_$(CORNER).png \
 		&& exit $$status
 
 # TESTS
@@ -61,9 +61,15 @@ clean:
 crossed:
 	$(PYTHON) -m juniper_rx.crossed
 
-# 300 samples of psrr and offset at slow_cold, about 50 minutes at 2 simulations at a time; writes doc/mismatch_300.rst
+# 300 samples of psrr and offset at each corner of MISMATCH_CORNERS, about 25 minutes a corner at 6
+# simulations at a time; writes doc/mismatch_300_CORNER.rst
+MISMATCH_CORNERS ?= slow_cold fast_hot
+MISMATCH_JOBS ?= 6
+
 mismatch300:
-	$(PYTHON) -m juniper_rx.mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) -m juniper_rx.mismatch --corner $$corner --jobs $(MISMATCH_JOBS) || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # trim, psrr and the model bench at the locked corners on the extracted core, then the plots in

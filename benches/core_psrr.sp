@@ -3,6 +3,7 @@
 .include spice/outbuf.spice
 .include spice/bias.spice
 .include spice/juniper_rx.spice
+.include spice/pdbias.spice
 .param code_bit=0 iphoto=20u
 
 * SUPPLY
@@ -10,9 +11,10 @@ Vsup sup 0 dc {vdd} ac 1
 Rsup sup vdd 0.1
 
 * CORE WITH ITS FRONT END AND NEXT STAGE
-Iphoto vdd pd dc {iphoto}
-Xfe pd in vdd 0 frontend
-Xcore in rep cn cp sg pg t0 t1 t2 vdd 0 rx_core
+Iphoto vpd pd dc {iphoto}
+Xfe pd in vpd vdd 0 frontend
+Xcore in rep cn cp sg pg t0 t1 t2 vpd vdd 0 rx_core
+XPDB vpd vdd 0 pdbias
 XPED pg vdd 0 pedestal
 XDUP vdd rep 0 diodevdd_2kv
 XDDN vdd rep 0 diodevss_2kv
@@ -34,18 +36,14 @@ Rservo sg 0 1g
 .nodeset v(out_p)=0.3 v(out_n)=0.3 v(sg)=0.6
 .control
 set num_threads=1
-save v(cp) v(cn) v(vdd)
 foreach current 20u 120u
   foreach bit 0 1
     alterparam iphoto=$current
     alterparam code_bit=$bit
     reset
     op
-    let outside = (v(cp) lt 0) + (v(cp) gt v(vdd)) + (v(cn) lt 0) + (v(cn) gt v(vdd))
-    if outside > 0
-      echo "operating point outside the rails"
-      quit 1
-    end
+    echo "* operating point" >> rails.txt
+    print all >> rails.txt
     ac dec 20 1k 200meg
     let gain = db((v(cp)-v(cn))/v(vdd))
     meas ac gain_db max gain

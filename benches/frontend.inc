@@ -1,7 +1,8 @@
 * PHOTODIODE AND PAD
-* 0.9 A/W diode of 100 fF with its cathode on vdd; the photocurrent source is the bench's own
-.subckt frontend pd pad vdd vss
-Cpd vdd pd 100f
+* 0.9 A/W diode of 100 fF with its cathode on cathode, which is bonded to vpd; the photocurrent
+* source, from the cathode to pd, is the bench's own
+.subckt frontend pd pad cathode vdd vss
+Cpd cathode pd 100f
 Lbond pd pad 400p
 XESDUP vdd pad vss diodevdd_2kv
 XESDDN vdd pad vss diodevss_2kv

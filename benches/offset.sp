@@ -4,9 +4,9 @@
 .include spice/juniper_rx.spice
 
 Vsup vdd 0 dc {vdd}
-Iphoto vdd pd dc 100u
-Xfe pd in vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Iphoto vpd pd dc 100u
+Xfe pd in vpd vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vpd vdd 0 juniper_rx
 Xload out_p out_n 0 outload
 Xt0 t0 vdd 0 pin level=0
 Xt1 t1 vdd 0 pin level=0
@@ -26,11 +26,8 @@ set num_threads=1
 
 * 100 UA
 op
-let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
-if outside > 0
-  echo "operating point outside the rails"
-  quit 1
-end
+echo "* operating point" >> rails.txt
+print all >> rails.txt
 let vos_mv = (v(out_p)-v(out_n))*1000
 print vos_mv
 let level_v = (v(out_p)+v(out_n))/2
@@ -39,11 +36,8 @@ print level_v
 * 0 UA
 alter iphoto dc=0
 op
-let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
-if outside > 0
-  echo "operating point outside the rails"
-  quit 1
-end
+echo "* operating point" >> rails.txt
+print all >> rails.txt
 let vos_0ua_mv = (v(out_p)-v(out_n))*1000
 print vos_0ua_mv
 let sink_0ua_ua = v(xrx.xcore.ss)/v(ref)*30
@@ -60,11 +54,8 @@ print stage_0ua_mv
 * 5 UA
 alter iphoto dc=5u
 op
-let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
-if outside > 0
-  echo "operating point outside the rails"
-  quit 1
-end
+echo "* operating point" >> rails.txt
+print all >> rails.txt
 let vos_5ua_mv = (v(out_p)-v(out_n))*1000
 print vos_5ua_mv
 
@@ -72,11 +63,8 @@ print vos_5ua_mv
 * and at the top of the sink's range
 alter iphoto dc=120u
 op
-let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
-if outside > 0
-  echo "operating point outside the rails"
-  quit 1
-end
+echo "* operating point" >> rails.txt
+print all >> rails.txt
 let margin = v(xrx.ao) - @n.xrx.xamp.xm8.nsg13_lv_nmos[vdss]
 let upper = v(vdd) - v(xrx.ao) - @n.xrx.xamp.xm9.nsg13_lv_pmos[vdss]
 if upper < margin

@@ -9,9 +9,9 @@ Rsup sup vdd 0.1
 
 * RECEIVER
 * 100 uA, moved to 40 uA from 27 to 42 us while the loop is frozen
-Iphoto vdd pd pwl(0 100u 27u 100u 27.1u 40u 42u 40u 42.1u 100u)
-Xfe pd in vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx
+Iphoto vpd pd pwl(0 100u 27u 100u 27.1u 40u 42u 40u 42.1u 100u)
+Xfe pd in vpd vdd 0 frontend
+Xrx in out_p out_n t0 t1 t2 en vpd vdd 0 juniper_rx
 Xload out_p out_n 0 outload
 Xt0 t0 vdd 0 pin level=0
 Xt1 t1 vdd 0 pin level=0

@@ -85,6 +85,15 @@ BLOCKS = {
         Figure("i_ref_ua", "uA", 2),
         Figure("i_ref_vdd_pct", "%", 1),
     ),
+    "pdbias": (
+        Figure("vpd_0ua_v", "V", 3),
+        Figure("vpd_120ua_v", "V", 3, 0.75, None,
+               "0.2 V of photodiode reverse bias over the input node at 120 uA"),
+        Figure("vpd_1ma1_v", "V", 3, 0.7, None, "above the input node at the high-light peak"),
+        Figure("corner_mhz", "MHz", 2, None, 30, "a cathode on a quiet node still meets -20 dB to 200 MHz"),
+        Figure("ripple_200mhz_db", "dB", 2),
+        Figure("leakage_ua", "uA", 3),
+    ),
 }
 
 BENCHES = [
@@ -95,6 +104,8 @@ BENCHES = [
      "output held at 0.6 V by a DC-only loop; the lower of the two input levels"],
     ["dcoc_lpf.sp", "1 kOhm", "100 fF", "lowest corner at 0.35, 0.6 and 0.9 V; hold at 0.35 V, input to 0 V"],
     ["bias.sp", "supply through 0.1 Ohm", "both outbufs, dcoc_amp", "change from 1.08 to 1.32 V over 1.2 V"],
+    ["pdbias.sp", "supply through 0.1 Ohm", "photodiode and replica, 200 fF, to an input held at 0.55 V",
+     "0, 120 uA and 1.1 mA of photocurrent; corner and 200 MHz ripple the worst of the three"],
 ]
 
 

@@ -58,8 +58,13 @@ def sbr_height(t, v, bit_period, pulse_start, baseline=None):
     return dict(height=float(h0 - isi), h0=float(h0), isi=isi, t_peak=float(t_peak))
 
 
-def eye(t, v, bits, bit_period, start, phases=32):
-    """Best eye height of a repeating pattern over latency (0 to 4 bits) and sampling phase."""
+def eye(t, v, bits, bit_period, start, phases=32, *, length):
+    """Best eye height of a repeating pattern over latency (0 to 4 bits) and sampling phase.
+
+    The stimulus carries `length` bits of the pattern from `start` and then holds its last level,
+    so a bit is checked only where the stimulus has it and its whole period, after the latency,
+    lies in the record.
+    """
     t, v = _record(t, v)
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
@@ -70,6 +75,8 @@ def eye(t, v, bits, bit_period, start, phases=32):
     start = finite(start, "start")
     if isinstance(phases, bool) or not isinstance(phases, (int, np.integer)) or phases < 1:
         raise ValueError(f"phases {phases!r} must be a positive integer")
+    if isinstance(length, bool) or not isinstance(length, (int, np.integer)) or length < 1:
+        raise ValueError(f"stimulus length {length!r} must be a positive whole number of bits")
     pattern = bits.size * bit_period
     if t[-1] - t[0] < 2 * pattern:
         raise ValueError(f"the record holds fewer than two pattern periods ({pattern:.4g} s each)")
@@ -79,7 +86,7 @@ def eye(t, v, bits, bit_period, start, phases=32):
         # complete output bits after one settling period
         delay = latency * bit_period
         first = max(0, int(np.ceil((t[0] + pattern - start - delay) / bit_period - 1e-9)))
-        last = int(np.floor((t[-1] - start - delay) / bit_period + 1e-9)) - 1
+        last = min(int(np.floor((t[-1] - start - delay) / bit_period + 1e-9)) - 1, length - 1)
         if last < first:
             continue
         index = np.arange(first, last + 1)
@@ -133,13 +140,13 @@ def post(argv=None):
 
     from .ngspice import SimulationError, read_wrdata
     from .noise import integrate
-    from .prbs import number, prbs
+    from . import stimuli
+    from .prbs import prbs
 
     parser = argparse.ArgumentParser(prog="python3 -m juniper_rx.eye",
                                      description="Eye height, bit errors and SNR of an eye bench.")
-    parser.add_argument("--order", type=int, required=True, choices=(7, 15))
-    parser.add_argument("--rate", type=number, required=True)
-    parser.add_argument("--start", type=number, required=True)
+    parser.add_argument("--pattern", required=True, choices=sorted(stimuli.PATTERNS),
+                        help="the stimulus of the bench, as made by juniper_rx.stimuli")
     parser.add_argument("--plot")
     args = parser.parse_args(argv)
 
@@ -153,8 +160,9 @@ def post(argv=None):
         if "time" not in data:
             raise ValueError("eye.dat has no time column")
         t = data["time"]
-        bit_period = 1.0 / _positive(args.rate, "rate")
-        result = eye(t, v, prbs(args.order), bit_period, args.start)
+        order, rate, _, _ = stimuli.PATTERNS[args.pattern]
+        bit_period = 1.0 / rate
+        result = eye(t, v, prbs(order), bit_period, stimuli.START, length=stimuli.length(args.pattern))
         lines = [f"height_mv = {result['height'] * 1e3:.4f}", f"bit_errors = {result['bit_errors']}"]
 
         # noise run is absent on the 2.5 Gb/s bench
@@ -168,10 +176,10 @@ def post(argv=None):
             lines += [f"noise_mvrms = {rms * 1e3:.5f}", f"snr = {result['height'] / rms:.4f}"]
 
         if args.plot:
-            title = (f"{folder.name}: PRBS-{args.order} at {args.rate / 1e9:g} Gb/s, "
+            title = (f"{folder.name}: PRBS-{order} at {rate / 1e9:g} Gb/s, "
                      f"height {result['height'] * 1e3:.2f} mV")
-            settled = t >= t[0] + prbs(args.order).size * bit_period
-            instant = args.start + result["latency_s"] + result["phase_s"]
+            settled = t >= t[0] + prbs(order).size * bit_period
+            instant = stimuli.START + result["latency_s"] + result["phase_s"]
             plot(args.plot, t[settled], v[settled], bit_period, instant, title)
     except (ValueError, SimulationError) as exc:
         print(f"eye: {exc}", file=sys.stderr)

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from juniper_rx import ngspice
+from juniper_rx import ngspice, stimuli
 from juniper_rx.eye import eye
 from juniper_rx.mismatch import RecordError, sample_figures
 from juniper_rx.prbs import prbs
@@ -74,7 +74,8 @@ def run(folder, sample, offset_folder, bench):
     if "vos_5ua_mv" not in values:
         raise ngspice.SimulationError(f"{out} printed no vos_5ua_mv")
     data = ngspice.read_wrdata(out / "eye.dat")
-    result = eye(data["time"], data["v(out_p)"] - data["v(out_n)"], prbs(7), 1 / RATE, START)
+    result = eye(data["time"], data["v(out_p)"] - data["v(out_n)"], prbs(7), 1 / RATE, START,
+                 length=stimuli.length("prbs7_1g25_low"))
     return values["vos_5ua_mv"][0], result["height"] * 1e3, result["bit_errors"]
 
 

@@ -13,8 +13,8 @@ CONFIG = "signoff/juniper_rx.toml"
 CORNER = "slow_cold"
 SAMPLES = 300
 JOBS = 2
-DOC = ngspice.ROOT / "doc" / "mismatch_300.rst"
-FOLDER = ngspice.ROOT / "build" / "mismatch_300"
+DOC = ngspice.ROOT / "doc" / "mismatch_300_{corner}.rst"
+FOLDER = ngspice.ROOT / "build" / "mismatch_300" / "{corner}"
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<number>\d+)$")
 
 
@@ -33,6 +33,7 @@ class Record:
 
 RECORDS = (
     Record("psrr", "gain_db", "dB", "max", "worst sample <= -20"),
+    Record("psrr", "gain_quiet_db", "dB", "max", "worst sample <= -20 (the project's own row)"),
     Record("offset", "vos_mv", "mV", "abs", "mean and 3 sigma within +-12"),
     Record("offset", "vos_0ua_mv", "mV", "abs", "within +-12 at 0 uA"),
     Record("offset", "vos_5ua_mv", "mV", "abs", "within +-12 at 5 uA"),
@@ -159,23 +160,26 @@ def simulate(bench, folder, corner=CORNER, jobs=JOBS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m juniper_rx.mismatch")
-    parser.add_argument("--out", type=Path, default=FOLDER)
-    parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--corner", default=CORNER, choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--out", type=Path, help=f"run folder, {FOLDER} by default")
+    parser.add_argument("--doc", type=Path, help=f"record, {DOC} by default")
     parser.add_argument("--no-run", action="store_true", help="read the logs of an earlier run")
     parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time")
     args = parser.parse_args(argv)
+    out = args.out or Path(str(FOLDER).format(corner=args.corner))
+    doc = args.doc or Path(str(DOC).format(corner=args.corner))
 
     start = time.monotonic()
     benches = sorted({record.bench for record in RECORDS})
-    exits = {} if args.no_run else {bench: simulate(bench, args.out / bench, jobs=args.jobs) for bench in benches}
+    exits = {} if args.no_run else {bench: simulate(bench, out / bench, args.corner, args.jobs) for bench in benches}
     seconds = None if args.no_run else time.monotonic() - start
 
     rows = []
     for record in RECORDS:
-        samples = read_samples(args.out / record.bench, record.bench)
+        samples = read_samples(out / record.bench, record.bench, args.corner)
         rows.append((record, summary(samples, record.figure, record.worst, SAMPLES)))
-    args.doc.write_text(document(rows, seconds=seconds, exits=exits, jobs=args.jobs))
-    print(f"record in {args.doc}")
+    doc.write_text(document(rows, args.corner, seconds, exits, args.jobs))
+    print(f"record in {doc}")
     return 1 if any(exits.values()) else 0
 
 

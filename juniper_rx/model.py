@@ -34,6 +34,8 @@ RIPPLE = 100e6
 # PRBS-15 EYE
 RATE = 1.25e9
 SETTLE = 2e-6
+# two periods of PRBS-15 and a tail that outlasts the record's last 2 ns
+EYE_BITS = 2 * (2 ** 15 - 1) + stimuli.TAIL
 
 
 def ac_lines(name, probes):
@@ -48,7 +50,7 @@ def ac_lines(name, probes):
 def ac_deck(setting, title, code, supply_ac, probes, sweep, name):
     """AC of the whole receiver at 20 uA with the loop closed, from the photocurrent or from the supply."""
     body = f"""Vsup vdd 0 dc {{vdd}}{" ac 1" if supply_ac else ""}
-Iphoto vdd pd dc {I_REF}{"" if supply_ac else " ac 1"}
+Iphoto vpd pd dc {I_REF}{"" if supply_ac else " ac 1"}
 {receiver(code)}
 Xen en vdd 0 pin level=1
 .control
@@ -78,7 +80,7 @@ def operating_deck(setting):
             lines.append(f"let {key}_{tag} = v({net})")
             lines.append(f"echo \"op_{key}_{tag} = $&{key}_{tag}\"")
     body = f"""Vsup vdd 0 dc {{vdd}}
-Iphoto vdd pd dc {I_REF}
+Iphoto vpd pd dc {I_REF}
 {receiver(RESET_CODE)}
 Xen en vdd 0 pin level=1
 .control
@@ -249,7 +251,7 @@ wrdata eye.dat v(out_p) v(out_n)
 
 def eye_source(path):
     """PRBS-15, 10 uApp about 20 uA after SETTLE at the average, as time and uA."""
-    bits = prbs.prbs(15, (2 ** 15 - 1) * 2)
+    bits = prbs.prbs(15, EYE_BITS)
     low, high = I_REF - stimuli.SWING / 2, I_REF + stimuli.SWING / 2
     wave = prbs.pwl(bits, 1 / RATE, low, high, stimuli.EDGE, SETTLE)
     first = high if bits[0] else low
@@ -315,7 +317,7 @@ def main(argv=None):
     ngspice.run(eye_deck(params, setting.vdd, folder / "eye" / "prbs15.txt"), folder / "eye", timeout=1200)
     data = ngspice.read_wrdata(folder / "eye" / "eye.dat")
     result = wander.wander(data["time"], data["v(out_p)"] - data["v(out_n)"], prbs.prbs(15),
-                           1 / RATE, SETTLE)
+                           1 / RATE, SETTLE, length=EYE_BITS)
     print(f"prbs15_height_mv = {result['height'] * 1e3:.4f}")
     print(f"wander_mv = {result['wander'] * 1e3:.4f}")
 

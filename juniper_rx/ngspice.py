@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from juniper_rx import rails
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -81,6 +83,7 @@ def run(deck_text, folder, name="run", timeout=1800):
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    (folder / rails.FILE).unlink(missing_ok=True)
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                               text=True, timeout=timeout)
@@ -95,6 +98,12 @@ def run(deck_text, folder, name="run", timeout=1800):
                           line, re.I) and "errors: 0" not in line.lower()]
     if proc.returncode != 0 or fatal:
         raise SimulationError(f"{deck} failed: " + "; ".join(fatal[:5] or [f"exit {proc.returncode}"]))
+    # a deck that dumps its operating points is void when any node leaves the rails
+    if rails.DUMP in deck_text:
+        try:
+            rails.check_folder(folder)
+        except rails.RailError as exc:
+            raise SimulationError(f"{deck}: {exc}") from None
     figures = {}
     for line in log.splitlines():
         m = FIGURE.match(line)

@@ -3,19 +3,17 @@ import os
 import re
 from pathlib import Path
 
-from juniper_rx import ngspice
+from juniper_rx import ngspice, rails
 
-CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias")
+CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias", "pdbias")
 
 # OPERATING POINT
-# the solver can land on a false point with an output above vdd; such a run must not give a figure
-NODESET = ".nodeset v(out_p)=0.3 v(out_n)=0.3"
-OP_CHECK = """op
-let outside = (v(out_p) lt 0) + (v(out_p) gt v(vdd)) + (v(out_n) lt 0) + (v(out_n) gt v(vdd))
-if outside > 0
-  echo "operating point outside the rails"
-  quit 1
-end"""
+# The solver can land on a false point: an output above vdd, or a sink gate far below vss while
+# the outputs look normal. Starting values near the true levels of the outputs, the sink gate and
+# the op-amp's output lead it to the physical point, and ngspice.run voids a run in which any
+# node of any point leaves the rails.
+NODESET = ".nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62"
+OP_CHECK = f"op\n{rails.DUMP}"
 LEVELS = ("rx_core", "juniper_rx")
 DRAWN = {"rx_core": ("tia", "ctle")}
 
@@ -24,8 +22,8 @@ def receiver(code):
     """The receiver with its front end, output load and trim pins at a code."""
     bits = [(code >> k) & 1 for k in range(3)]
     pins = "\n".join(f"Xt{k} t{k} vdd 0 pin level={bit}" for k, bit in enumerate(bits))
-    return ("Xfe pd in vdd 0 frontend\n"
-            "Xrx in out_p out_n t0 t1 t2 en vdd 0 juniper_rx\n"
+    return ("Xfe pd in vpd vdd 0 frontend\n"
+            "Xrx in out_p out_n t0 t1 t2 en vpd vdd 0 juniper_rx\n"
             f"Xload out_p out_n 0 outload\n{pins}\n{NODESET}")
 
 

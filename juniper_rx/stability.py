@@ -106,7 +106,7 @@ def deck(setting, name, code, current):
     body = f"""{loop.PARAMS}
 {params}
 Vsup vdd 0 dc {{vdd}}
-Iphoto vdd pd dc {current}
+Iphoto vpd pd dc {current}
 {receiver(code)}
 Xen en vdd 0 pin level={{en_level}}
 .control

@@ -15,11 +15,14 @@ AVERAGE = 20e-6
 SWING = 10e-6
 EDGE = 60e-12
 START = 20e-9
+# The pattern runs this many bits past its whole periods, so it outlasts the bench's record and no
+# bit that the eye checks meets a source that has stopped.
+TAIL = 16
 
 
 def points(order, rate, periods, average=AVERAGE):
     """Photocurrent of the eye benches: the average before START, then the pattern 10 uA about it."""
-    bits = prbs.prbs(order, (2 ** order - 1) * periods)
+    bits = prbs.prbs(order, (2 ** order - 1) * periods + TAIL)
     wave = prbs.pwl(bits, 1.0 / rate, average - SWING / 2, average + SWING / 2, EDGE, START)
     # hold the average until one edge before the pattern, so the operating point is at the average
     first = average + SWING / 2 if bits[0] else average - SWING / 2
@@ -27,12 +30,18 @@ def points(order, rate, periods, average=AVERAGE):
     return head + [p for p in wave if p[0] > START]
 
 
+def length(name):
+    """Bits of a pattern's stimulus after START."""
+    order, _, periods, _ = PATTERNS[name]
+    return (2 ** order - 1) * periods + TAIL
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m juniper_rx.stimuli")
     parser.add_argument("out", type=Path)
     args = parser.parse_args(argv)
     for name, (order, rate, periods, average) in PATTERNS.items():
-        prbs.write_source(args.out / f"{name}.inc", "iphoto", "vdd", "pd", points(order, rate, periods, average))
+        prbs.write_source(args.out / f"{name}.inc", "iphoto", "vpd", "pd", points(order, rate, periods, average))
     return 0
 
 

@@ -116,7 +116,7 @@ def step_deck(setting, code, dwell):
     rise = 50e-12
     current = (f"0 {LOW} {e1:g} {LOW} {e1 + rise:g} {HIGH} {e2:g} {HIGH} {e2 + rise:g} {LOW}")
     body = f"""Vsup vdd 0 dc {{vdd}}
-Iphoto vdd pd pwl({current})
+Iphoto vpd pd pwl({current})
 {receiver(code)}
 * loop enable low from FREEZE on, through 1 kOhm
 Ven end 0 pwl(0 {{vdd}} {FREEZE:g} {{vdd}} {FREEZE + rise:g} 0)
@@ -143,7 +143,7 @@ def measure_step(setting, code, dwell=DWELL):
 def response_body(code):
     """AC and .noise of the whole receiver at 20 uA and a code, each half's noise alone too."""
     return f"""Vsup vdd 0 dc {{vdd}}
-Iphoto vdd pd dc {LOW} ac 1
+Iphoto vpd pd dc {LOW} ac 1
 {receiver(code)}
 Xen en vdd 0 pin level=1
 .control

@@ -11,7 +11,7 @@ from juniper_rx.noise import finite
 WINDOW = 15                 # longest run of PRBS-15
 
 
-def wander(t, v, bits, bit_period, start, window=WINDOW, latency_s=None, phase_s=None):
+def wander(t, v, bits, bit_period, start, window=WINDOW, latency_s=None, phase_s=None, *, length):
     """Baseline wander of an NRZ record, in volts, with the eye height.
 
     Every output bit after one pattern period of settling is sampled at
@@ -21,7 +21,8 @@ def wander(t, v, bits, bit_period, start, window=WINDOW, latency_s=None, phase_s
     moving average over `window` bits. Latency and phase are given together or
     taken from eye(), on v or on -v, whichever has the higher eye, so an
     inverted output has the same wander. The height is eye() of v as given,
-    negative when the output is inverted.
+    negative when the output is inverted. The stimulus carries `length` bits,
+    and no bit past them is sampled.
     """
     t, v = _record(t, v)
     if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 1:
@@ -30,11 +31,11 @@ def wander(t, v, bits, bit_period, start, window=WINDOW, latency_s=None, phase_s
         raise ValueError("give latency and phase together, or neither")
 
     # eye of the record as given, inverted only to find the instant
-    best = eye(t, v, bits, bit_period, start)
+    best = eye(t, v, bits, bit_period, start, length=length)
     height = best["height"]
     polarity = 1.0
     if height < 0:
-        inverted = eye(t, -v, bits, bit_period, start)
+        inverted = eye(t, -v, bits, bit_period, start, length=length)
         if inverted["height"] > height:
             best, polarity = inverted, -1.0
     if latency_s is None:
@@ -48,7 +49,7 @@ def wander(t, v, bits, bit_period, start, window=WINDOW, latency_s=None, phase_s
     bits = np.asarray(bits)
     pattern = bits.size * bit_period
     first = max(0, int(np.ceil((t[0] + pattern - start - latency_s) / bit_period - 1e-9)))
-    last = int(np.floor((t[-1] - start - latency_s) / bit_period + 1e-9)) - 1
+    last = min(int(np.floor((t[-1] - start - latency_s) / bit_period + 1e-9)) - 1, length - 1)
     index = np.arange(first, last + 1)
     if index.size < 2 * window:
         raise ValueError(f"{index.size} settled bits are fewer than two windows of {window}")
@@ -76,6 +77,7 @@ def main(argv=None):
     parser.add_argument("--order", type=int, required=True, choices=(7, 15))
     parser.add_argument("--rate", type=number, required=True)
     parser.add_argument("--start", type=number, required=True)
+    parser.add_argument("--length", type=int, required=True, help="bits that the stimulus carries after start")
     parser.add_argument("--window", type=int, default=WINDOW)
     parser.add_argument("--data", help="wrdata file with time, v(out_p) and v(out_n); "
                                        "eye.dat in $SIGNOFF_DIR by default")
@@ -93,7 +95,7 @@ def main(argv=None):
             raise ValueError(f"{path} has no time column")
         v = _column(data, "out_p", path) - _column(data, "out_n", path)
         result = wander(data["time"], v, prbs(args.order), 1.0 / _positive(args.rate, "rate"),
-                        args.start, args.window)
+                        args.start, args.window, length=args.length)
     except (ValueError, SimulationError) as exc:
         print(f"wander: {exc}", file=sys.stderr)
         return 1

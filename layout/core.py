@@ -58,8 +58,8 @@ PAIRED_NETS = {"in": "rep", "tm": "td", "cn": "cp"}
 RAILS = ("vdd", "vss")
 INVERTER = ("XTM.XMN", "XTM.XMP")
 INVERTER_FINGERS = 4       # in each unit of the interleaved inverters
-# nets whose capacitance does not matter: rails, trim bits and bias nodes
-QUIET = RAILS + ("t0", "t1", "t2", "XTM.tb0", "XTM.tb1", "XTM.tb2", "sg", "pg", "ss", "XCM.rep")
+# nets whose capacitance does not matter: rails, the filtered cathode bias, trim bits and bias nodes
+QUIET = RAILS + ("vpd", "t0", "t1", "t2", "XTM.tb0", "XTM.tb1", "XTM.tb2", "sg", "pg", "ss", "XCM.rep")
 
 
 @dataclass

@@ -23,10 +23,10 @@ XW3 pn vss cparasitic c=2f
 XW4 pg vss cparasitic c=5f
 .ends pedestal
 
-.subckt juniper_rx in out_p out_n t0 t1 t2 dcoc_en vdd vss
+.subckt juniper_rx in out_p out_n t0 t1 t2 dcoc_en vpd vdd vss
 
 * SIGNAL PATH
-XCORE in rep cn cp sg pg t0 t1 t2 vdd vss rx_core
+XCORE in rep cn cp sg pg t0 t1 t2 vpd vdd vss rx_core
 
 * REPLICA OF THE ESD PAIR
 * the dummy input's copy of the pad's diodes, kept out of the drawn core
@@ -56,6 +56,11 @@ XCF ao an cap_cmim w=8.2u l=8.2u
 * BIAS
 XBIAS nb vdd vss bias
 XPED pg vdd vss pedestal
+
+* PHOTODIODE BIAS
+* The cathode bonds to vpd, and the replica's photodiode capacitor returns there too, so the ripple
+* left on vpd reaches both inputs alike.
+XPDB vpd vdd vss pdbias
 
 * WIRE LOADS
 XW0 cn vss cparasitic c=15f

@@ -1,4 +1,4 @@
-.subckt rx_core in rep cn cp sg pg t0 t1 t2 vdd vss
+.subckt rx_core in rep cn cp sg pg t0 t1 t2 vpd vdd vss
 
 * TIA PAIR
 * separate instances so that each half draws its own mismatch
@@ -6,9 +6,10 @@ XTM in tm t0 t1 t2 vdd vss tia
 XTD rep td t0 t1 t2 vdd vss tia
 
 * INPUT REPLICA
-* the dummy input sees the main input's capacitance rail by rail: photodiode to vdd, pad to vss;
-* the ESD pair's replica diodes sit on rep in juniper_rx, because Magic does not extract ESD devices
-XCPD vdd rep cap_cmim w=8.16u l=8.16u
+* The dummy input sees the main input's capacitance node by node: photodiode to vpd, where the
+* cathode is bonded, and pad to vss. The ESD pair's replica diodes sit on rep in juniper_rx, because
+* Magic does not extract ESD devices.
+XCPD vpd rep cap_cmim w=8.16u l=8.16u
 XCPAD rep vss cap_cmim w=5.16u l=5.16u
 
 * OFFSET SINK

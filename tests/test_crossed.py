@@ -243,3 +243,24 @@ def test_record_table_known_answer():
         "offset", "vos_mv", "mV", "2", "1.00", "12.73", "-11.73", "13.73", "4.00", "2",
         "mean and 3 sigma within +-12"]
     assert "10 minutes" in text
+
+
+def test_record_takes_its_corner(tmp_path):
+    # 300 samples at fast_hot with a known worst, and one stray slow_cold sample that must be left out
+    for number in range(1, 301):
+        for bench, lines in (("psrr", [f"gain_db = {-40 + number / 100:.2f}", "gain_quiet_db = -30"]),
+                             ("offset", ["vos_mv = 1", "vos_0ua_mv = -2", "vos_5ua_mv = 0.5"])):
+            write_sample(tmp_path / bench, bench, number, lines, corner="fast_hot")
+    write_sample(tmp_path / "psrr", "psrr", 1, ["gain_db = 0", "gain_quiet_db = 0"])
+    doc = tmp_path / "record.rst"
+    assert mismatch.main(["--no-run", "--corner", "fast_hot", "--out", str(tmp_path), "--doc", str(doc)]) == 0
+    text = doc.read_text()
+    assert "--corner fast_hot --samples 300" in text
+    row = text[text.index("   * - psrr\n     - gain_db\n"):].splitlines()
+    assert [line.split("- ", 1)[1] for line in row[3:10]] == ["300", "-38.50", "2.60", "-41.10", "-35.89", "-37.00", "300"]
+
+
+def test_record_fails_without_samples_at_its_corner(tmp_path):
+    write_sample(tmp_path / "psrr", "psrr", 1, ["gain_db = -30"], corner="fast_hot")
+    with pytest.raises(RecordError):
+        mismatch.main(["--no-run", "--corner", "tt", "--out", str(tmp_path), "--doc", str(tmp_path / "r.rst")])

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 T = 800e-12
 START = 20e-9
 MAIN, POST = 0.1, 0.02                       # cursor amplitudes of the synthetic eye
+LENGTH = 3 * 127 + 8                         # bits of the synthetic stimulus, past the record
 
 
 def waveform(delay, periods=3, corrupt=None):
@@ -33,7 +34,7 @@ def waveform(delay, periods=3, corrupt=None):
 def test_eye_known_answer(latency_bits, phase_slot):
     phase = (phase_slot + 0.5) * T / 32
     t, v = waveform(latency_bits * T + phase)
-    result = eye(t, v, prbs(7), T, START)
+    result = eye(t, v, prbs(7), T, START, length=LENGTH)
     assert result["height"] == pytest.approx(2 * (MAIN - POST), abs=1e-9)
     assert result["latency_s"] == pytest.approx(latency_bits * T)
     assert result["phase_s"] == pytest.approx(phase)
@@ -47,7 +48,7 @@ def test_one_bad_bit_is_counted():
     target = ones[ones > 2 * bits.size][0]
     phase = 10.5 * T / 32
     t, v = waveform(2 * T + phase, corrupt=target)
-    result = eye(t, v, bits, T, START)
+    result = eye(t, v, bits, T, START, length=LENGTH)
     assert result["bit_errors"] == 1
     assert result["height"] == pytest.approx(-0.01 + MAIN - POST, abs=1e-9)
     assert result["phase_s"] == pytest.approx(phase)
@@ -55,16 +56,52 @@ def test_one_bad_bit_is_counted():
 
 def test_inverted_output_is_not_flipped():
     t, v = waveform(2 * T + 10.5 * T / 32)
-    result = eye(t, -v, prbs(7), T, START)
+    result = eye(t, -v, prbs(7), T, START, length=LENGTH)
     assert result["height"] < -0.05
     assert result["bit_errors"] > result["bits_checked"] / 4
+
+
+def test_bits_past_the_stimulus_are_not_checked():
+    # the source stops two bits before the record ends and holds its last level, where the
+    # pattern goes on with the other level
+    bits = prbs(7)
+    count = 3 * bits.size
+    stop = next(k for k in range(count - 2, 0, -1) if bits[k % bits.size] != bits[(k - 1) % bits.size])
+    symbols = np.where(np.resize(bits, count + 8) == 1, 1.0, -1.0)
+    symbols[stop:] = symbols[stop - 1]
+    previous = np.concatenate(([-1.0], symbols[:-1]))
+    levels = MAIN * symbols + POST * previous
+    phase = 10.5 * T / 32
+    knots = START + 2 * T + phase + np.arange(count + 8) * T
+    end = START + count * T
+    t = np.union1d(np.arange(0.0, end, 2e-12), knots[knots < end])
+    v = np.interp(t, np.concatenate(([0.0], knots)), np.concatenate(([-MAIN - POST], levels)))
+
+    result = eye(t, v, bits, T, START, length=stop)
+    assert result["height"] == pytest.approx(2 * (MAIN - POST), abs=1e-9)
+    assert result["bit_errors"] == 0
+    assert result["latency_s"] == pytest.approx(2 * T)
+    # checked from one pattern period into the record (bit 100 at 2 bits of latency) to the last bit sent
+    assert result["bits_checked"] == stop - (bits.size - round(START / T) - 2)
+
+    # told the stimulus is longer, the held bit is checked against the pattern and fails
+    blind = eye(t, v, bits, T, START, length=count + 8)
+    assert blind["bit_errors"] >= 1
+    assert blind["height"] < 0
+
+
+@pytest.mark.parametrize("length", [0, -5, 3.5, None, True])
+def test_eye_rejects_a_bad_stimulus_length(length):
+    t, v = waveform(2 * T)
+    with pytest.raises(ValueError):
+        eye(t, v, prbs(7), T, START, length=length)
 
 
 def test_short_record_fails():
     t, v = waveform(2 * T, periods=3)
     keep = t < t[0] + 1.9 * 127 * T
     with pytest.raises(ValueError):
-        eye(t[keep], v[keep], prbs(7), T, START)
+        eye(t[keep], v[keep], prbs(7), T, START, length=LENGTH)
 
 
 @pytest.mark.parametrize("change", ["nan", "length", "order", "bits", "one_level", "period", "phases"])
@@ -87,7 +124,7 @@ def test_eye_rejects_garbled_input(change):
     elif change == "phases":
         phases = 0
     with pytest.raises(ValueError):
-        eye(t, v, bits, period, START, phases)
+        eye(t, v, bits, period, START, phases, length=LENGTH)
 
 
 # SINGLE-BIT RESPONSE
@@ -157,8 +194,7 @@ def post(folder, *extra, env_dir=True):
     env.pop("SIGNOFF_DIR", None)
     if env_dir:
         env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "juniper_rx.eye", "--order", "7", "--rate", "1.25e9",
-                           "--start", "20n", *extra], cwd=folder.parent, env=env,
+    return subprocess.run([sys.executable, "-m", "juniper_rx.eye", "--pattern", "prbs7_1g25", *extra], cwd=folder.parent, env=env,
                           capture_output=True, text=True, timeout=120)
 
 

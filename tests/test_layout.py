@@ -233,11 +233,11 @@ def test_core_is_mirrored_about_the_axis(core):
 
 
 def test_main_and_dummy_tracks_match(core):
-    # the sink, the pedestal and the input replica are no mirror images of each other
+    # the sink, the pedestal and the input replica (with its return to vpd) are no mirror images of each other
     sink = {t.channel for t in core.terminals if t.unit.name in ("XMS", "XMP")}
     for channel, (tracks, _) in enumerate(core.channels):
         for track in tracks:
-            if track.net in ("sg", "pg", "ss") or (channel in sink and track.net in ("in", "rep")):
+            if track.net in ("sg", "pg", "ss", "vpd") or (channel in sink and track.net in ("in", "rep")):
                 continue
             copy = mirrored_track(track, tracks)
             assert copy is not None, f"{track.net} has no mirror image in channel {channel}"

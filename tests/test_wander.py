@@ -9,6 +9,7 @@ START = 20e-9
 LEVEL = 0.1                  # NRZ levels are +-LEVEL
 PERIODS = 8
 BITS = prbs(7)
+LENGTH = PERIODS * BITS.size   # bits of the stimulus
 
 
 def record(disturbance=None, periods=PERIODS):
@@ -29,7 +30,7 @@ def sine(amplitude, period_bits, phase=0.0):
 # KNOWN ANSWERS
 def test_clean_nrz_has_no_wander():
     t, v = record()
-    result = wander.wander(t, v, BITS, T, START)
+    result = wander.wander(t, v, BITS, T, START, length=LENGTH)
     assert result["wander"] == pytest.approx(0.0, abs=1e-9)
     assert result["height"] == pytest.approx(2 * LEVEL, abs=1e-9)
     assert result["latency_s"] == pytest.approx(0.0)
@@ -42,7 +43,7 @@ def test_clean_nrz_has_no_wander():
 def test_slow_sine_gives_twice_its_amplitude(phase):
     # 300 bits a period: the 15-bit average keeps 99.6 % of it
     t, v = record(sine(0.01, 300, phase))
-    result = wander.wander(t, v, BITS, T, START)
+    result = wander.wander(t, v, BITS, T, START, length=LENGTH)
     assert result["wander"] == pytest.approx(2 * 0.01, rel=0.02)
     assert result["height"] == pytest.approx(2 * LEVEL - 2 * 0.01, rel=0.02)
 
@@ -50,11 +51,11 @@ def test_slow_sine_gives_twice_its_amplitude(phase):
 def test_window_length_sets_the_average():
     # a 15-bit average cancels a 15-bit sine, and keeps sin(pi/3) / (15 sin(pi/45)) of a 45-bit one
     t, v = record(sine(0.01, 15))
-    assert wander.wander(t, v, BITS, T, START)["wander"] < 0.02 * 0.01
+    assert wander.wander(t, v, BITS, T, START, length=LENGTH)["wander"] < 0.02 * 0.01
     t, v = record(sine(0.01, 45))
     kept = np.sin(np.pi / 3) / (15 * np.sin(np.pi / 45))
-    assert wander.wander(t, v, BITS, T, START)["wander"] == pytest.approx(2 * 0.01 * kept, rel=0.02)
-    single = wander.wander(t, v, BITS, T, START, window=1)
+    assert wander.wander(t, v, BITS, T, START, length=LENGTH)["wander"] == pytest.approx(2 * 0.01 * kept, rel=0.02)
+    single = wander.wander(t, v, BITS, T, START, window=1, length=LENGTH)
     assert single["wander"] == pytest.approx(2 * 0.01, rel=0.02)
 
 
@@ -62,7 +63,7 @@ def test_window_length_sets_the_average():
 def test_ramp_gives_its_range(rise):
     duration = PERIODS * BITS.size * T
     t, v = record(lambda t: rise * (t - START) / duration)
-    result = wander.wander(t, v, BITS, T, START)
+    result = wander.wander(t, v, BITS, T, START, length=LENGTH)
     # the averages' centres span all settled bits but one window
     span = (result["bits_checked"] - 15) * T
     assert result["wander"] == pytest.approx(abs(rise) * span / duration, rel=0.01)
@@ -70,8 +71,8 @@ def test_ramp_gives_its_range(rise):
 
 def test_sign_flip_keeps_the_wander():
     t, v = record(sine(0.01, 300))
-    upright = wander.wander(t, v, BITS, T, START)
-    flipped = wander.wander(t, -v, BITS, T, START)
+    upright = wander.wander(t, v, BITS, T, START, length=LENGTH)
+    flipped = wander.wander(t, -v, BITS, T, START, length=LENGTH)
     assert flipped["wander"] == pytest.approx(upright["wander"], rel=1e-9)
     assert flipped["inverted"] and not upright["inverted"]
     assert flipped["height"] < 0 < upright["height"]
@@ -81,9 +82,9 @@ def test_sign_flip_keeps_the_wander():
 
 def test_given_instant_is_used():
     t, v = record(sine(0.01, 300), periods=8)
-    free = wander.wander(t, v, BITS, T, START)
+    free = wander.wander(t, v, BITS, T, START, length=LENGTH)
     # one bit late, every sample is the next bit's
-    late = wander.wander(t, v, BITS, T, START, latency_s=T, phase_s=free["phase_s"])
+    late = wander.wander(t, v, BITS, T, START, latency_s=T, phase_s=free["phase_s"], length=LENGTH)
     assert late["wander"] > 5 * free["wander"]
 
 
@@ -113,7 +114,7 @@ def test_garbled_input_fails(change):
     elif change == "period":
         period = -T
     with pytest.raises(ValueError):
-        wander.wander(t, v, bits, period, START, **arguments)
+        wander.wander(t, v, bits, period, START, **arguments, length=LENGTH)
 
 
 # COMMAND LINE
@@ -128,7 +129,7 @@ def test_command_line_prints_figures(tmp_path, monkeypatch, capsys):
     t, v = record(sine(0.01, 300))
     write_dat(tmp_path / "eye.dat", ["time", "v(out_p)", "v(out_n)"], [t, 0.6 + v / 2, 0.6 - v / 2])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = wander.main(["--order", "7", "--rate", "1.25e9", "--start", "20n"])
+    code = wander.main(["--order", "7", "--rate", "1.25e9", "--start", "20n", "--length", str(LENGTH)])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
@@ -146,6 +147,6 @@ def test_command_line_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     if damage != "no_dir":
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = wander.main(["--order", "7", "--rate", "1.25e9", "--start", "20n"])
+    code = wander.main(["--order", "7", "--rate", "1.25e9", "--start", "20n", "--length", str(LENGTH)])
     assert code == 1
     assert capsys.readouterr().err.startswith("wander: ")
