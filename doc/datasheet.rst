@@ -27,6 +27,10 @@ Pins
    * - in
      - analog input
      - photocurrent 0 to 120 uA DC plus signal; sits at the TIA inverter's trip point
+   * - vpd
+     - analog output
+     - photodiode cathode bias, vdd through the pdbias filter; the cathode bonds to vpd and to no
+       other node
    * - out_p, out_n
      - analog outputs
      - common mode 0.15 to 0.45 V, 50 fF each; out_p - out_n rises with light
@@ -130,11 +134,67 @@ The eye at fast_hot, the corner with the least eye over noise, is from ``make ey
 
 .. image:: eye_fast_hot.png
 
-Supply rejection over frequency, from ``make plots`` (``signoff sim`` of the psrr bench, 30 samples
-at each corner, extracted core), is worst between 300 kHz and 1 MHz, with every sample's worst case
-at code 7 and 120 uA:
+Supply rejection over frequency with the cathode on vpd, drawn by ``python3 -m juniper_rx.plots
+psrr`` (a step of ``make plots``) from the psrr bench's 30 samples at each corner in the CI run,
+extracted core, is worst between 300 kHz and 1 MHz, with every sample's worst case at code 7 and
+120 uA:
 
 .. image:: psrr.png
+
+Photodiode bias
+---------------
+
+vpd biases the photodiode's cathode. pdbias makes it from vdd through a PMOS feed in triode (88 um
+by 1 um, gate on vss, 133 to 214 Ohm over the corners) into a filter capacitor of 42 pF, a thin-oxide
+PMOS in inversion of 880 um by 4 um (3520 um2 of gate, about 62 by 62 um with its diffusions). The
+replica of the photodiode's 100 fF on the dummy input returns to vpd, so the ripple that the filter
+leaves on vpd reaches both TIA inputs alike. The feed carries the photocurrent and the capacitor's
+gate leakage and nothing else.
+
+The cathode must be bonded to vpd and to no other node. A cathode on a quiet board net still works,
+because the filter leaves the replica little ripple, but the supply rejection is then lower (the
+second row below).
+
+The block's figures come from ``make crossed`` (benches/blocks/pdbias.sp, schematic), with the
+photodiode and the replica on vpd and the photocurrent drawn into a node at 0.55 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Worst over the crossed corners
+   * - vpd at 120 uA (V)
+     - 1.181
+     - 1.059
+     - 1.300
+     - 1.054 (ss, 1.08 V, 85 C)
+   * - vpd at 1.1 mA (V)
+     - 0.999
+     - 0.839
+     - 1.126
+     - 0.760 (ss, 1.08 V, 85 C)
+   * - Filter corner, highest of 0, 120 uA and 1.1 mA (MHz)
+     - 22.8
+     - 21.4
+     - 22.4
+     - 26.6 (ff, 1.32 V, 0 C)
+   * - vdd to vpd at 200 MHz (dB)
+     - -18.9
+     - -19.4
+     - -19.1
+     - -17.6 (ff, 1.32 V, 0 C)
+   * - Filter capacitor's gate leakage at 120 uA (uA)
+     - 0.26
+     - 0.05
+     - 1.38
+     - 1.38 (fast_hot)
+
+Supply rejection with the cathode on vpd and on a quiet node is in the electrical characteristics
+above; the quiet-cathode figure is a row of the project's own (-20 dB or less, worst of 30 samples
+at each locked corner, and on the nominal die).
 
 Trim
 ----

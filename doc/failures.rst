@@ -402,3 +402,71 @@ Layout builds side by side
   temporary folder and removes it after import, and the faults are built at the same time.
 - Fix: layout/core.py gives the library a temporary folder of its own for the import. Three builds
   started together by hand then all finished, and both faults were caught in the next CI run.
+
+Measurements and the photodiode bias
+====================================
+
+These entries come from mending the eye and operating-point measurements and adding vpd. Figures
+are from ``signoff sim`` on the extracted core unless an entry names another run.
+
+Eye checked past the stimulus
+-----------------------------
+
+- Failed: the 2.5 Gb/s eye (the stretch row) read -0.29 mV with one bit error at tt, and the README
+  listed it as missed.
+- Cause: the measurement checked every bit up to the end of the record, but the PRBS source ended
+  at 274.0 ns and held its last level, a 1, to the record's end at 275 ns, where the pattern expected
+  a 0. The 1.25 Gb/s benches had the same boundary and passed because their held level matched.
+- Fix: ``eye()`` takes the number of bits the stimulus carries and checks only those, and the
+  stimuli run 16 bits past the record. eye_2g5 now reads 10.10 mV at tt with no error
+  (``signoff sim ... eye_2g5 --corner tt,slow_cold,fast_hot``), 3.36 mV at slow_cold and 8.69 mV
+  at fast_hot.
+- The model's PRBS-15 record had the same boundary: its source ended 2 ns before the record. At tt
+  the wander read 3.14 mV with the old source and 0.77 mV with the bits past the source left out
+  (the same fitted card run both ways, outside CI), so the wander recorded before was mostly those
+  bits. The model's source now runs past its record as well.
+
+False operating point in a mismatch sample
+------------------------------------------
+
+- Failed: sample 237 of 300 at fast_hot read -10.0 dB of supply rejection, flat from 1 kHz, and
+  passed as a result.
+- Cause: ngspice had found a point with the sink gate at -2.2e14 V and the op-amp output at
+  -0.33 V, and the bench's rail check read only the outputs.
+- Fix: every operating point is dumped node by node (``print all``) and the run is void when any
+  node lies more than 0.1 V outside the rails; the sink gate and the op-amp's output start at
+  0.62 V. A ``save`` before an ``op`` limits what ``print all`` sees, so the block decks that saved
+  a few vectors now save after the point or save all.
+
+Photodiode cathode on a quiet node
+----------------------------------
+
+- Failed: with the photodiode's cathode on a quiet board net, the supply rejection was -11.8 dB
+  at slow_cold, code 7, 200 MHz (runs outside CI on the drawn core, before vpd).
+- Cause: the replica of the photodiode's capacitance and the benches' cathode both sat on vdd; a
+  cathode moved off vdd left the replica alone on the ripple.
+- Fix: the cathode bias pin vpd from pdbias, with the replica returned to vpd. With the cathode on a
+  quiet node the nominal die now reads -28.6 dB at tt, -26.4 dB at slow_cold and -31.3 dB at
+  fast_hot (``signoff sim ... psrr --samples 0``).
+
+Filter capacitor of pdbias
+--------------------------
+
+- Failed: a feed of about 200 Ohm with 20 to 25 pF, as planned, cannot keep vpd above 0.7 V at
+  1.1 mA at ss, 1.08 V, 85 C and still hold the filter corner at 30 MHz at ff, 1.32 V, 0 C.
+- Cause: the feed PMOS's on-resistance spreads about 1.6 times between those two corners, and at
+  1.1 mA it nears saturation at the slow one. A 200 Ohm feed with 25 pF gave 0.65 V there.
+- Fix: the feed is 88 um by 1 um (133 to 214 Ohm), and the capacitor 42 pF, a thin-oxide PMOS in
+  inversion of 880 um by 4 um, which leaks about a ninth of an NMOS of the same area at fast_hot.
+  Every block figure meets its range at the twelve corners of ``make crossed``. Its gate leakage,
+  which also flows in the feed, is 1.38 uA at fast_hot.
+- Wide single-finger PMOS in the sweeps did not lose resistance as W grew, because the model
+  depends on the finger width; the feed uses fingers of 4 um and the capacitor 10 um.
+
+String test in the psrr deck
+----------------------------
+
+- Failed: the first psrr deck with the quiet cathode stopped at every corner with "vector vpd is
+  not available".
+- Cause: ``if $cathode eq 'vpd'`` made ngspice evaluate vpd as a vector.
+- Fix: the loop runs over 0 and 1 and tests a number.

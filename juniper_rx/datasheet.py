@@ -45,6 +45,9 @@ LINES = (
     Line("supply_rejection", "Supply rejection",
          "Supply to differential output up to 200 MHz, codes 0 and 7 at 20 and 120 uA, {samples} mismatch "
          "samples. Typ is the tt mean of each sample's worst.", 1),
+    Line("supply_rejection_quiet_cathode", "Supply rejection, cathode on a quiet node",
+         "As above with the photodiode's cathode on a quiet node in place of vpd, {samples} mismatch "
+         "samples (the project's own row). Typ is the tt mean of each sample's worst.", 1),
     Line("offset", "Output offset",
          "100 uA DC photocurrent, loop on, {samples} mismatch samples. Min and max are the extreme "
          "mean - 3 sigma and mean + 3 sigma over the corners, typ is the tt mean.", 2),

@@ -125,7 +125,9 @@ def document(rows, corner=CORNER, seconds=None, exits=None, jobs=JOBS):
         f"--corner {corner} --samples {SAMPLES}``, which simulates rx_core as extracted from its layout",
         "(capacitance only) and the rest of the receiver as schematic with estimated wire loads.",
         "A sample that prints a figure more than once (psrr prints one gain for each code) counts",
-        "with its worst value. Sigma is the sample standard deviation.",
+        "with its worst value. Sigma is the sample standard deviation. Each bench voids a run whose",
+        "operating point leaves the rails at any node, and a voided sample leaves the record short,",
+        "which stops it, so every sample below passed that check.",
         "",
     ]
     if seconds is not None:

@@ -71,6 +71,8 @@ def test_electrical_known_answers(case):
     # worst of each sample is the higher gain, whichever comes first: -30, -25, -35 at tt
     assert figures("Supply rejection") == ["-50.0", "-30.0", "-25.0"]
     assert "3 mismatch samples" in rows["Supply rejection"][0]
+    # each sample's worst: tt -29, -27, -30 (mean -28.7), slow_cold -26, -24, -29, fast_hot -32, -34, -33
+    assert figures("Supply rejection, cathode on a quiet node") == ["-40.0", "-28.7", "-24.0"]
 
     # samples 1, 2, 3 give 2 +- 3; 0, 0, 3 give 1 +- 3 sqrt(3); -2, -1, -3 give -2 +- 3
     assert figures("Output offset") == ["-5.00", "2.00", "6.20"]

@@ -51,6 +51,13 @@ unit = "dB"
 samples = 3
 
 [[spec]]
+name = "supply_rejection_quiet_cathode"
+figure = "psrr.gain_quiet_db"
+max = -20
+unit = "dB"
+samples = 3
+
+[[spec]]
 name = "offset"
 figure = "offset.vos_mv"
 min = -12

@@ -9,6 +9,8 @@ source followers drive 50 fF per side, and a DC offset cancellation loop sinks t
 at the TIA input. R_F has a 3-bit trim and the loop has an enable pin.
 
 ```
+ vdd ── pdbias filter ── vpd ── photodiode cathode and the replica's 100 fF
+
  photodiode 100 fF ── 400 pH ── pad (ESD pair, 40 fF) ── in
                                                           │
  in ──────┬── tia ── ctle ── outbuf ── out_n ──────┐
@@ -27,10 +29,29 @@ optical power, and the op-amp then drives the sink harder. The core, rx_core (bo
 replica capacitors, the sink, the pedestal and both CTLEs), is drawn by layout/core.py; the rest of
 the receiver stays schematic with estimated wire loads.
 
-The CTLE's TIS feedback is an rppd in parallel with a transmission gate of Gm1's length, so the
-CTLE's gain is largely a ratio of like devices and follows neither the supply nor the temperature
-much. Every locked corner and the crossed corners slow_hot (ss, 1.08 V, 85 C), fast_cold (ff,
-1.32 V, 0 C) and fast_low_hot (ff, 1.08 V, 85 C) trim to a code from 2 to 6 in the CI run below.
+The photodiode's cathode is biased from vpd, which pdbias makes from vdd through a PMOS feed and a
+42 pF filter, and the replica of the photodiode's capacitance on the dummy input returns to vpd too.
+What ripple the filter leaves on vpd then reaches both inputs alike, and a cathode bonded to a quiet
+board net instead still leaves the supply rejection at −20 dB or better.
+
+The CTLE's TIS feedback is an rppd in parallel with a transmission gate of Gm1's length. The gate
+follows Gm1 over process, but the rppd share does not follow it over supply and temperature: runs
+on the extracted core outside CI (doc/design_review.rst, row 24) found the CTLE's mid-band gain
+−1.9 to −2.6 dB lower at 1.08 V and 85 C than at 1.32 V and 0 C. Each locked corner and the
+crossed corners slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, 0 C) and fast_low_hot (ff,
+1.08 V, 85 C) trim to a code from 2 to 6 of their own in the CI run below, but a part trimmed once
+at 1.2 V and 27 C does not yet hold 59 to 61 dBOhm over the whole supply and temperature range.
+
+## Pins
+
+| Pin | Kind | Range and load |
+|---|---|---|
+| in | analog input | photocurrent 0 to 120 uA DC plus signal, at the TIA inverter's trip point |
+| vpd | analog output | photodiode cathode bias from vdd through the pdbias filter; bond the cathode to vpd and to no other node |
+| out_p, out_n | analog outputs | common mode 0.15 to 0.45 V, 50 fF each |
+| t0, t1, t2 | digital inputs, 1.2 V | R_F trim code; 0 lowest R_F, 7 highest |
+| dcoc_en | digital input, 1.2 V | 1 closes the offset loop, 0 holds it |
+| vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
 
@@ -41,8 +62,10 @@ loads. The schematic figures come from `signoff sim signoff/juniper_rx.toml BENC
 --schematic`, the same benches with rx_core's schematic, which carries no wire loads. Each figure is
 the worst of its row at the corner named, where the extracted run found its worst. The corners are
 tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
-passives). The last lines of the runs are `SIGNOFF PASS juniper_rx` and `SIGNOFF PASS rx_core`, and
-signoff/pending is empty. The model rows compare the Verilog-A model with the extracted core, and
+passives). The last lines of the runs are `SIGNOFF PASS juniper_rx` and `SIGNOFF PASS rx_core`.
+signoff/juniper_rx_macro.toml, whose one row is the supply rejection of the whole drawn macro,
+ends `SIGNOFF OPEN`, because the macro is not drawn yet; its row and the layout stand in
+signoff/pending, and the row runs on the schematic meanwhile. The model rows compare the Verilog-A model with the extracted core, and
 the control register's rows come from its RTL and its routed netlist. The whole set of
 characteristics, the register map and the model's parameters are in the
 [datasheet](doc/datasheet.rst).
@@ -52,17 +75,20 @@ characteristics, the register map and the model's parameters are in the
 | Transimpedance after trim (dBOhm) | 59 to 61 | tt, code 3 | 59.66 | 59.70 | met |
 | Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.991 | 0.981 | met |
 | Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 5 | 0.547 | 0.546 | met |
-| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.2 | 16.2 | met |
+| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | @@S_EYE@@ | 16.3 | met |
 | Bit errors, PRBS-7 | 0 | every corner | 0 | 0 | met |
-| Supply to differential gain to 200 MHz, worst of 30 samples (dB) | ≤ −20 | slow_cold | −26.9 | −28.3 | met |
+| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | @@S_PSRR@@ | −28.3 | met |
+| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | @@S_QUIET@@ | −25.2 | met |
+| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | @@S_QUIETNOM@@ | −26.4 | met |
+| Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −28.0 | not drawn | pending |
 | Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.40 | 3.28 | met |
 | Power (mW) | ≤ 15 at tt | tt | 7.53 | 7.53 | met |
 | TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.7 | 58.3 | met |
 | CTLE TIS phase margin (deg) | ≥ 45 | slow_cold | 60.6 | 61.5 | met |
 | Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.4 | 80.4 | met |
 | Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.8 | 14.8 | met |
-| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −24.8 | −28.8 | met |
-| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | 22.6 | 19.7 | met |
+| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | @@S_CORE@@ | −26.8 | met |
+| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | @@S_SINK@@ | 19.9 | met |
 | Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | fast_hot | 3.32 / 3.35 | −1.75 / 1.72 | met |
 | Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 113 / 131 | 100 / 135 | met |
 | Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | 91.0 | met |
@@ -70,31 +96,45 @@ characteristics, the register map and the model's parameters are in the
 | Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.501, 0.504 | 0.501, 0.501 | met |
 | Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 57.98 to 61.90 | 58.03 to 61.96 | stretch |
 | Chain offset referred to the input, sigma (uA) | printed | tt | 4.89 | 3.68 | stretch |
-| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot, code 7 | not run | −3.23 | met |
+| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot, code 7 | not run | −3.27 | met |
 | Control register bench failures (44 checks) | 0 | no corner | — | 0 | met |
 | Outputs unknown after reset in Icarus | 0 | no corner | — | 0 | met |
 | Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | — | 2.64, 0.128 | met |
 | Router violations of rx_ctrl | 0 | | — | 0 | met |
-| Eye height at 2.5 Gb/s (mV) | > 0 | tt | not run | −0.29 | stretch, missed |
-| Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | not run | 8.37 | stretch |
+| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | not run | 10.10 | stretch, met |
+| Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | not run | 8.35 | stretch |
 
 The peaking after trim is 1.66 dB at tt, 2.02 dB at slow_cold and 0.90 dB at fast_hot (extracted),
-over the 1 dB aimed at; doc/failures.rst has the attempts. `bash .ci/run` took 14 min 44 s and
-15 min 42 s in two clean runs on 8 cores, with 360 mismatch runs (supply rejection, offset, the
-core's row and the chain's raw offset, 30 samples at three corners each), the model bench at three
-corners, the flow and five faults.
+over the 1 dB aimed at; doc/failures.rst has the attempts.
+
+The 2.5 Gb/s eye read −0.29 mV with one bit error until it was found that the eye measurement
+checked a bit past the end of its stimulus. It now checks only the bits that the stimulus carries,
+and the stimuli run past the record, so the eye reads 10.10 mV with no error at tt (3.36 mV at
+slow_cold and 8.69 mV at fast_hot in `signoff sim ... eye_2g5`, extracted core). The model's
+PRBS-15 record had the same boundary, and its baseline wander now reads 0.77, 0.91 and 0.81 mV at
+tt, slow_cold and fast_hot in the CI run, against 3.12, 2.31 and 2.71 mV before. Every bench now
+voids a run whose operating point leaves the rails at any node, and the 300-sample records at
+slow_cold and fast_hot (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) passed that
+check in every sample.
+
+`bash .ci/run` took 18 min 14 s on a clean clone on 8 cores, with other simulations on the machine,
+with 450 mismatch runs (supply rejection with both cathode bonds, offset, the drawn core's row, the
+macro's row on the schematic and the chain's raw offset, 30 samples at three corners each), the
+model bench at three corners, the flow and six faults. psrr took 9 minutes of the run's time, trim
+10, eye 6 and eye_2g5 5, each side by side with the others.
 
 ![rx_core layout](doc/layout.png)
 
 The layout above is `make layout-png`, drawn from the GDS that `make layout` builds: 177 by 92 um,
-with the TIA pair's inverters interleaved about the axis, the feedback legs interleaved below them
+with the TIA pair's PMOS interleaved about the axis (ABBA with end dummies) and its NMOS nested,
+main inside dummy, the feedback legs interleaved below them
 and the CTLE halves mirrored. Its DRC is clean and it matches its schematic in LVS
 (`signoff run signoff/rx_core.toml`).
 
 ![eye at tt](doc/eye_tt.png)
 
 The eye above is the main job's output at tt (`make eye`, extracted core), 10 uApp PRBS-7 at
-1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.61 mV of eye height and
+1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.58 mV of eye height and
 0.51 mVrms of noise.
 
 ## Set-up and use
@@ -114,7 +154,7 @@ it):
 | `make sizing` | TIA sizing sweep at tt with the corner follow-up, about 4 minutes | doc/sizing_snr.png, doc/datasheet.rst |
 | `make chain` | CTLE feedback and boost over six corners, about 10 minutes | doc/datasheet.rst |
 | `make crossed` | every block bench at the locked and crossed corners, under a minute | doc/crossed_corners.rst |
-| `make mismatch300` | 300 samples of psrr and offset at slow_cold; 19 minutes with `python3 -m juniper_rx.mismatch --jobs 6` | doc/mismatch_300.rst |
+| `make mismatch300` | 300 samples of psrr (cathode on vpd and on a quiet node) and offset at slow_cold and at fast_hot (`MISMATCH_CORNERS`), about 28 minutes a corner at 6 simulations at a time | doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst |
 | `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 9 minutes | doc/design_review.rst |
 | `make layout-png` | the layout plot | doc/layout.png |
 | `make tables` | the gm/ID and inverter tables in build/tables | |
@@ -138,7 +178,7 @@ everything that failed is in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, juniper_rx (with the pedestal reference) |
+| spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, pdbias, juniper_rx (with the pedestal reference) |
 | layout/ | the script that draws rx_core from the kit's PCells, and its netlist reader |
 | benches/ | ngspice decks of the benches, one short deck a block in benches/blocks/, the shared front end (photodiode, bond wire, ESD pair, pad), and the control register's cosimulation wrapper and reset test in benches/logic/ |
 | juniper_rx/ | the sizing tables and sweeps, the production trim procedure, the model fit and its bench, the control register's bench, the measurement code and the record generators |
