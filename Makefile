@@ -112,6 +112,15 @@ layout-png: layout
 # signoff/rx_core.toml reads the drawn core
 signoff: layout
 
+# RAIL DROP
+# The offset bench's operating points at fast_hot on rx_core extracted with its wire resistance,
+# beside the same bench on the capacitance-only extraction; writes doc/ir_drop.rst. About a minute;
+# not in CI, which extracts capacitance only.
+.PHONY: ir
+
+ir: layout
+	$(PYTHON) -m juniper_rx.ir
+
 # LOW LIGHT
 # The eye at 5 uA average (0 to 10 uA PRBS-7) on the two samples with the least and the two with the
 # most sink current at 0 uA, of the offset bench's 30 at slow_cold. About 9 minutes; not in CI.

@@ -402,3 +402,33 @@ Layout builds side by side
   temporary folder and removes it after import, and the faults are built at the same time.
 - Fix: layout/core.py gives the library a temporary folder of its own for the import. Three builds
   started together by hand then all finished, and both faults were caught in the next CI run.
+
+Rails of the drawn core
+-----------------------
+
+- Failed: each rail was one 0.6 um Metal2 bar with four Via2 and four Via3 at each spine, labelled
+  on the left spine alone, against 12.5 mA of supply current at fast_hot; the kit's rule allows
+  about 1.2 mA in that bar at 105 C. ``make ir`` on that layout gave 85.9 mV of vdd drop, 57.6 mV
+  of vss rise, and a main sink at 0 uA of 14.3 uA against 30.6 uA with capacitance only. The
+  offset deck read it as 34.8 uA, since it takes v(ss) against ground and so counted the 23 mV of
+  vss rise under the sink's resistor as current; the record gives both.
+- Cause: the bars were drawn for a few mA without a current budget, and Magic's resistance
+  extraction puts a port's node at its first label, so the core is fed from one side whatever
+  labels follow: a second label on the right spine alone changed no figure, and with the right
+  label first the deck read the sink as 58.6 uA.
+- Fix: the layout script holds a table of each half row's supply current at fast_hot, and each
+  bar is sized for both halves, since one side may feed it: Metal2 and Metal3 of 4.65 um (vss) and
+  4.68 um (vdd, drawn 10.5 um, as deep as the pmos row's capacitors) with Via2 along them, Metal4
+  and Metal5 wherever no other net or capacitor lies, two rows of Via1 on the tie strips, and Via3
+  arrays at the spines for the whole current. vdd and vss are labelled on both spines. ``make ir``
+  now gives 5.6 mV and 8.3 mV, and a sink of 29.6 uA (32.2 uA as the deck reads it) against
+  30.6 uA; with the right label first the drops are the same and the deck reads 32.8 uA.
+- Attempts, each the bench of ``make ir`` read at 0 uA (vdd drop, vss rise, sink as the deck reads
+  it):
+
+  - Metal2 and Metal3 of 2.33 um, sized for each half alone: 23.9 mV, 22.8 mV, 33.1 uA.
+  - Sized for both halves, with Metal4 on the vdd bar: 12.0 mV, 14.1 mV, 32.1 uA.
+  - The same at 1.8 times the width: 8.0 mV, 10.9 mV; the rest lay in the devices' source stripes.
+  - Metal4 wherever free on both bars and two rows of Via1: 9.9 mV, 9.5 mV, 31.3 uA.
+  - The TIA NMOS pair interleaved in two-finger units, so that no source stripe serves two fingers,
+    the vdd bar grown to the pmos row's far side and Metal5 added: 5.6 mV, 8.2 mV, 32.2 uA.

@@ -38,8 +38,8 @@ SPINE_GAP = 0.6
 M2_SPACE = 0.21
 CUT_PITCH = 0.48           # of via arrays, 0.29 um apart as in a large array
 STACK = 0.4                # Metal2 to Metal5 landing pads of a via stack
-RAIL_BAR = 0.6             # Metal2 rail along a tie line
-RAIL_SPINE = 2.0           # vdd and vss carry the core's few mA
+RAIL_BAR = 0.6             # least rail bar along a tie line
+RAIL_SPINE = 2.0           # least rail spine at the core's edge
 GAP = 0.6                  # between the outlines of neighbouring devices in a row
 CLEAR = 0.3                # between a row's edge and its channel's first track; only pads reach the edge
 ROW_GAP = 1.0              # between two rows with no channel between them
@@ -57,9 +57,35 @@ MAIN, DUMMY = ("XTM.", "XCM."), ("XTD.", "XCD.")
 PAIRED_NETS = {"in": "rep", "tm": "td", "cn": "cp"}
 RAILS = ("vdd", "vss")
 INVERTER = ("XTM.XMN", "XTM.XMP")
-INVERTER_FINGERS = 4       # in each unit of the interleaved inverters
+INVERTER_UNITS = 4         # of each device of the interleaved inverters
 # nets whose capacitance does not matter: rails, the filtered cathode bias, trim bits and bias nodes
 QUIET = RAILS + ("vpd", "t0", "t1", "t2", "XTM.tb0", "XTM.tb1", "XTM.tb2", "sg", "pg", "ss", "XCM.rep")
+
+# RAIL BARS
+# Supply current of each half of a row (mA) at fast_hot: the device currents (@...[ids]) at the four
+# operating points of the offset bench on the schematic (signoff sim signoff/juniper_rx.toml offset
+# --corner fast_hot --samples 0 --schematic), the largest of the four. Each half of the inverter rows
+# holds half of the TIA pair's units and one CTLE. The trim row's 13 nA are rounded up, and the
+# feedback row's half on the sink's side carries the sink at 120 uA.
+# A bar's end at a spine carries both halves when the core is fed from one side, as the resistance
+# extraction feeds it (from its first label) and as an integrator that reaches one pin would, so
+# each bar is sized for twice its half. A bar on Metal3 also grows to its row's far side and takes
+# Metal4 and Metal5 wherever no other net or capacitor lies there; the rule does not count these,
+# the drop asks for them.
+RAIL_BARS = {
+    ("pmos", "vdd"): (6.23, ("Metal2", "Metal3")),             # TIA PMOS 3.04, CTLE PMOS 3.19
+    ("nmos", "vss"): (6.20, ("Metal2", "Metal3")),             # TIA NMOS 3.01, CTLE NMOS 3.19
+    ("trim", "vdd"): (0.001, ("Metal2",)),
+    ("trim", "vss"): (0.001, ("Metal2",)),
+    ("feedback", "vss"): (0.15, ("Metal2",)),                  # the pedestal's half 0.03
+}
+
+# CURRENT DENSITY
+# SG13G2 Process Specification, section 2.15, at 105 C, with half again in margin
+MARGIN = 1.5
+METAL_CURRENT = 2.0        # mA per um of width, Metal2 to Metal5
+CUT_CURRENT = 0.4          # mA per cut, Via1 to Via4
+VIAS = {("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
 
 
 @dataclass
@@ -69,6 +95,7 @@ class Template:
     terminals: list          # (role, x, y, side): side 1 on the top edge, -1 on the bottom edge
     kind: str = ""           # nmos or pmos, which sets the tie strip
     stripes: dict = field(default_factory=dict)   # terminal index -> (x0, x1, y) of its stripe's far end
+    metal: float = 0.0       # height of a tie strip's Metal1
 
 
 @dataclass
@@ -108,7 +135,23 @@ class TieLine:
     depth: float             # from the row's edge to the strips' near side
     height: float
     strips: list             # (x0, x1, template) under each run of like MOS
+    current: float = 0.0     # mA at fast_hot in each half of its rail bar
+    layers: tuple = ()       # of the rail bar
+    width: float = RAIL_BAR  # of each layer of the rail bar
     placed: list = field(default_factory=list)
+
+    def middle(self):
+        """From the row's edge to the centre of the strips' Metal1."""
+        template = self.strips[0][2]
+        return self.depth + template.box[3] - template.terminals[0][2]
+
+    def bar(self):
+        """From the row's edge to the near and far sides of the rail bar, which grows away from the row."""
+        near = self.middle() - max(RAIL_BAR, self.strips[0][2].metal) / 2
+        return near, near + max(self.width, self.strips[0][2].metal)
+
+    def far(self):
+        return max(self.depth + self.height, self.bar()[1])
 
 
 @dataclass
@@ -135,6 +178,11 @@ class Terminal(NamedTuple):
 
     def y(self):
         return self.unit.point(*self.unit.template.terminals[self.index][1:3])[1]
+
+
+class RailSpine(NamedTuple):
+    x: float                 # of the right one; the left one is its mirror image
+    width: float
 
 
 class Strap(NamedTuple):
@@ -170,6 +218,20 @@ def square(cell, layer, x, y, size):
 
 def um(value):
     return f"{round(value * 1e6, 4):g}u"
+
+
+# RAIL SIZES
+
+def rail_width(current, layers=1, least=RAIL_BAR):
+    """Width of each of the layers of a rail that carries current (mA), on a 10 nm grid so that it centres
+    on the grid."""
+    need = MARGIN * current / METAL_CURRENT / layers
+    return max(least, math.ceil(round(need / (2 * GRID), 6)) * 2 * GRID)
+
+
+def rail_cuts(current):
+    """Via cuts that carry current (mA)."""
+    return math.ceil(round(MARGIN * current / CUT_CURRENT, 6))
 
 
 # KIT PCELLS
@@ -259,10 +321,15 @@ def stack(cell, x, y, bottom):
         square(cell, cut, x, y, CUT)
 
 
+def array(x_size, y_size):
+    """Columns and rows of via cuts that fit in an overlap, 0.06 um in from its edges."""
+    return tuple(1 + int((size - 0.12 - CUT) / CUT_PITCH + 1e-6) for size in (x_size, y_size))
+
+
 def cuts(cell, layer, x, y, x_size, y_size):
-    """An array of via cuts inside an overlap, 0.06 um in from its edges."""
-    columns = 1 + int((x_size - 0.12 - CUT) / CUT_PITCH + 1e-6)
-    rows = 1 + int((y_size - 0.12 - CUT) / CUT_PITCH + 1e-6)
+    """An array of via cuts inside an overlap, 0.06 um in from its edges, centred on the grid."""
+    columns, rows = array(x_size, y_size)
+    x, y = snap(x), snap(y)
     for column in range(columns):
         for row in range(rows):
             square(cell, layer, x + (column - (columns - 1) / 2) * CUT_PITCH, y + (row - (rows - 1) / 2) * CUT_PITCH, CUT)
@@ -361,13 +428,13 @@ def cmim_template(kit, width, length):
 def tap_template(kit, kind, length):
     """A substrate (ptap1) or well (ntap1) tie strip."""
     name = f"{kind}_{length:g}".replace(".", "p")
-    height = "0.78u" if kind == "ptap1" else "1u"   # ntap1 1 um wide for NBL.a
+    height = "1.26u" if kind == "ptap1" else "1u"   # two rows of Via1; ntap1 1 um wide for NBL.a
     pcell = kit.make(name + "_pcell", kind, {"w": um(length * 1e-6), "l": height})
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell))
     metal = boxes(pcell, "Metal1")
     y0, y1 = min(b[1] for b in metal), max(b[3] for b in metal)
-    return Template(cell, outline(cell), [("tap", (metal[0][0] + metal[0][2]) / 2, (y0 + y1) / 2, 0)])
+    return Template(cell, outline(cell), [("tap", (metal[0][0] + metal[0][2]) / 2, (y0 + y1) / 2, 0)], metal=y1 - y0)
 
 
 # UNITS OF EACH DEVICE
@@ -438,8 +505,11 @@ def abba(count, right=False):
 
 def common_centroid(kit, main, copy):
     """Units of two devices interleaved about the axis (see abba), a dummy finger at each end."""
-    a = units(kit, main, per_unit=INVERTER_FINGERS)
-    b = units(kit, copy, per_unit=INVERTER_FINGERS)
+    fingers = int(main.params.get("ng", 1))
+    if fingers % INVERTER_UNITS:
+        raise RuntimeError(f"{main.name}: {fingers} fingers do not split into {INVERTER_UNITS} units")
+    a = units(kit, main, per_unit=fingers // INVERTER_UNITS)
+    b = units(kit, copy, per_unit=fingers // INVERTER_UNITS)
     if len(a) % 2:
         raise RuntimeError(f"{main.name}: an odd number of units cannot sit on both sides of the axis")
     half = len(a) // 2
@@ -516,12 +586,13 @@ def floorplan(kit, devices):
     # nmos and pmos stand in columns, so their straps meet the same tracks.
     nmos = common_centroid(kit, take(INVERTER[0]), take(counterpart(INVERTER[0])))
     pmos = common_centroid(kit, take(INVERTER[1]), take(counterpart(INVERTER[1])))
-    nmos += interleaved_legs(kit, by_name, fixed, fold=FOLD_BESIDE_INVERTER)
-    nmos += [([], [])] * (len(pmos) - len(nmos) - 1)
-    nmos += mirrored("XCM.XRN", "XCM.XRHP")           # under the pmos dummy finger and C_hp
+    # The fixed leg and Gm2's bias diode share the column under C_hp, and R_hp stands under R_2.
+    beside = interleaved_legs(kit, by_name, fixed, fold=FOLD_BESIDE_INVERTER) + mirrored("XCM.XRN")
+    nmos.append(([u for left, _ in beside for u in left], [u for _, right in beside for u in right]))
+    nmos += [([], [])] * (len(pmos) + 1 - len(nmos))
 
     # the feedback gates' ties cross the channel in opposite directions, so one gate is reflected aside
-    nmos += mirrored("XCM.XG1N", "XCM.XG2N", "XCM.XFN", turned=("XCM.XFN",)) + [([], [])]   # R_2's column
+    nmos += mirrored("XCM.XG1N", "XCM.XG2N", "XCM.XFN", turned=("XCM.XFN",)) + mirrored("XCM.XRHP")
     nmos += mirrored("XCM.XTN")
     pmos += mirrored("XCM.XCHP", "XCM.XG1P", "XCM.XG2P", "XCM.XFP", "XCM.XR2", "XCM.XTP", "XCM.XRP",
                      "XCM.XCREP", turned=("XCM.XR2",))
@@ -595,23 +666,34 @@ def tie_lines(kit, row):
                 runs.append((min(u.x + u.extent()[0] for u in run), max(u.x + u.extent()[1] for u in run)))
             run = []
         tap = "ptap1" if kind == "nmos" else "ntap1"
+        rail = "vss" if kind == "nmos" else "vdd"
+        if (row.name, rail) not in RAIL_BARS:
+            raise RuntimeError(f"the rail table gives no current for the {row.name} row's {rail}")
+        current, layers = RAIL_BARS[(row.name, rail)]
         strips = [(x0, x1, tap_template(kit, tap, round(x1 - x0, 2))) for x0, x1 in runs]
         height = strips[0][2].box[3] - strips[0][2].box[1]
-        lines.append(TieLine(kind, "vss" if kind == "nmos" else "vdd", depth, height, strips))
-        depth += height + TAP_LINE_GAP
+        line = TieLine(kind, rail, depth, height, strips, current, layers, rail_width(2 * current, len(layers)))
+        if "Metal3" in layers:
+            line.width = max(line.width, max(u.height() for u in row.units()) - line.bar()[0])
+        lines.append(line)
+        depth = line.far() + TAP_LINE_GAP
     return lines
 
 
 def row_depth(row):
-    return max([u.height() for u in row.units()] + [line.depth + line.height for line in row.lines])
+    return max([u.height() for u in row.units()] + [line.far() for line in row.lines])
 
 
 def line_y(row, rail):
     """Centre of the Metal1 of a row's tie line on a rail."""
     line = next(line for line in row.lines if line.rail == rail)
-    template = line.strips[0][2]
-    middle = line.depth + template.box[3] - template.terminals[0][2]
-    return row.edge + middle if row.flipped else row.edge - middle
+    return row.edge + line.middle() if row.flipped else row.edge - line.middle()
+
+
+def bar_span(row, line):
+    """Lower and upper y of a tie line's rail bar."""
+    near, far = line.bar()
+    return (row.edge + near, row.edge + far) if row.flipped else (row.edge - far, row.edge - near)
 
 
 def place_row(cell, row):
@@ -807,7 +889,7 @@ def widen(x0, x1, least=0.6):
     return x0, x1
 
 
-def channel_tracks(terminals, spines, channel, rails_x):
+def channel_tracks(terminals, spines, channel, rails):
     """The tracks of one channel: each net from its first to its last terminal or spine; a rail from its
     terminals on each side out to that side's rail spine. A track is pulled toward the row with more of
     its terminals, a quiet net's far less."""
@@ -819,7 +901,7 @@ def channel_tracks(terminals, spines, channel, rails_x):
             for sign in (-1, 1):
                 xs = [t.x for t in mine if t.x * sign > 0]
                 if xs:
-                    xs.append(sign * (rails_x[net] + RAIL_SPINE / 2))
+                    xs.append(sign * (rails[net].x + rails[net].width / 2))
                     pull = -weight * sum(t.side for t in mine if t.x * sign > 0)
                     tracks.append(Track(net, *widen(min(xs) - STRAP / 2, max(xs) + STRAP / 2), pull))
             continue
@@ -955,62 +1037,147 @@ def draw_straps(cell, rows, channels, terminals, spines, drops):
             cuts(cell, "Via2", strap.x, strap.y_track, STRAP, TRACK)
 
 
-def draw_rails(cell, rows, channels, drops, rails_x):
-    """Rail drops, a Metal2 bar along each tie line out to both edges, and the edge spines of each rail."""
+def spine_spans(spines, channels):
+    """x and the lower and upper y of each net's Metal4 spine."""
+    found = {}
+    for net, (x, first, last) in spines.items():
+        ys = [t.y for c in range(first, last + 1) for t in channels[c][0] if t.net == net]
+        found[net] = (x, min(ys) - TRACK / 2, max(ys) + TRACK / 2)
+    return found
+
+
+def free_pieces(x0, x1, blocked, least=1.0):
+    """The parts of x0 to x1 clear of every blocked (x0, x1) span, at least least long."""
+    pieces, start = [], x0
+    for a, b in sorted(blocked) + [(x1, x1)]:
+        if a - start >= least:
+            pieces.append((start, min(a, x1)))
+        start = max(start, b)
+    return pieces
+
+
+def draw_rails(cell, rows, channels, spines, drops, rails):
+    """Rail drops; along each tie line a rail bar out to both spines of its rail; the spines. Returns where
+    each rail is pinned: (spine, y0, y1) of the bar that carries most current."""
+    # a drop onto a bar with Metal3 meets the bar's own Metal4
     for terminal, row in drops:
         x, y, y_line = terminal.x, terminal.y(), line_y(rows[row], terminal.net)
         lift(cell, x, y, -terminal.side)
         rect(cell, "Metal4", x - SPINE / 2, min(y, y_line) - PAD / 2, x + SPINE / 2, max(y, y_line) + PAD / 2)
+        if "Metal3" in next(line for line in rows[row].lines if line.rail == terminal.net).layers:
+            continue
         rect(cell, "Metal3", x - STACK / 2, y_line - RAIL_BAR / 2, x + STACK / 2, y_line + RAIL_BAR / 2)
         cuts(cell, "Via2", x, y_line, STACK, RAIL_BAR)
         cuts(cell, "Via3", x, y_line, SPINE, RAIL_BAR)
 
-    reach = {rail: [] for rail in RAILS}
+    bars = {rail: [] for rail in RAILS}
     for row in rows:
         for line in row.lines:
-            y_line, x_edge = line_y(row, line.rail), rails_x[line.rail] + RAIL_SPINE / 2
-            rect(cell, "Metal2", -x_edge, y_line - RAIL_BAR / 2, x_edge, y_line + RAIL_BAR / 2)
+            bars[line.rail].append((line.current, *bar_span(row, line), row, line))
+    tracks = [t for found, _ in channels for t in found if t.net in RAILS]
+    reach = {}
+    for rail in RAILS:
+        if not bars[rail]:
+            raise RuntimeError(f"{rail} reaches no tie line")
+        ys = [y for bar in bars[rail] for y in bar[1:3]]
+        ys += [t.y + side * TRACK / 2 for t in tracks if t.net == rail for side in (-1, 1)]
+        reach[rail] = (min(ys), max(ys))
+    for track in tracks:
+        spine = rails[track.net]
+        cuts(cell, "Via3", math.copysign(spine.x, track.x0), track.y, spine.width, TRACK)
+
+    # METAL4 OF OTHER NETS
+    # (net, x0, x1, y0, y1) of the signal spines, the rail spines, the rail drops and the capacitors
+    columns = [(net, x - SPINE / 2, x + SPINE / 2, y0, y1)
+               for net, (x, y0, y1) in spine_spans(spines, channels).items()]
+    for rail, spine in rails.items():
+        for x in (-spine.x, spine.x):
+            columns.append((rail, x - spine.width / 2, x + spine.width / 2, *reach[rail]))
+    for terminal, row in drops:
+        y, y_line = terminal.y(), line_y(rows[row], terminal.net)
+        columns.append((terminal.net, terminal.x - SPINE / 2, terminal.x + SPINE / 2, min(y, y_line), max(y, y_line)))
+    for row in rows:
+        for unit in row.units():
+            if unit.template.cell.name.startswith("cmim"):
+                x0, y0, x1, y1 = unit.box()
+                columns.append(("", x0, x1, y0, y1))
+
+    # BARS
+    for rail, found in bars.items():
+        spine = rails[rail]
+        x_edge = spine.x + spine.width / 2
+        for _, y0, y1, row, line in found:
+            for layer in line.layers:
+                rect(cell, layer, -x_edge, y0, x_edge, y1)
+            for pair in zip(line.layers, line.layers[1:]):
+                cuts(cell, VIAS[pair], 0.0, (y0 + y1) / 2, 2 * x_edge, y1 - y0)
+            y_line = line_y(row, line.rail)
             for strip in line.placed:
                 x0, _, x1, _ = strip.box()
-                cuts(cell, "Via1", (x0 + x1) / 2, y_line, x1 - x0 - 0.8, RAIL_BAR)
-            for x in (-rails_x[line.rail], rails_x[line.rail]):
-                rect(cell, "Metal3", x - RAIL_SPINE / 2, y_line - RAIL_BAR / 2, x + RAIL_SPINE / 2,
-                     y_line + RAIL_BAR / 2)
-                cuts(cell, "Via2", x, y_line, RAIL_SPINE, RAIL_BAR)
-                cuts(cell, "Via3", x, y_line, RAIL_SPINE, RAIL_BAR)
-            reach[line.rail].append(y_line)
-    for tracks, _ in channels:
-        for track in (t for t in tracks if t.net in RAILS):
-            cuts(cell, "Via3", math.copysign(rails_x[track.net], track.x0), track.y, RAIL_SPINE, TRACK)
-            reach[track.net].append(track.y)
-    for rail, ys in reach.items():
-        if not ys:
-            raise RuntimeError(f"{rail} reaches no tie line or track")
-        for x in (-rails_x[rail], rails_x[rail]):
-            rect(cell, "Metal4", x - RAIL_SPINE / 2, min(ys) - RAIL_BAR / 2, x + RAIL_SPINE / 2, max(ys) + RAIL_BAR / 2)
-    return reach
+                cuts(cell, "Via1", (x0 + x1) / 2, y_line, x1 - x0 - 0.8, max(RAIL_BAR, strip.template.metal))
+            for x in (-spine.x, spine.x):
+                if "Metal3" not in line.layers:
+                    rect(cell, "Metal3", x - spine.width / 2, y0, x + spine.width / 2, y1)
+                    cuts(cell, "Via2", x, (y0 + y1) / 2, spine.width, y1 - y0)
+                cuts(cell, "Via3", x, (y0 + y1) / 2, spine.width, y1 - y0)
+            if "Metal3" not in line.layers:
+                continue
+
+            # Metal4 and Metal5 wherever free: Metal4 clear of other nets' columns, Metal5 of the capacitors
+            near = [(a - SPINE_GAP, b + SPINE_GAP, net) for net, a, b, c, d in columns
+                    if net != rail and c < y1 + SPINE_GAP and d > y0 - SPINE_GAP]
+            fourth = free_pieces(-x_edge, x_edge, [(a, b) for a, b, _ in near])
+            fifth = free_pieces(-x_edge, x_edge, [(a, b) for a, b, net in near if not net])
+            if not fourth or fourth[0][0] > -spine.x - spine.width / 2 or fourth[-1][1] < spine.x + spine.width / 2:
+                raise RuntimeError(f"the {row.name} row's {rail} bar has no Metal4 over its spines")
+            # the Via3 under the spines are their own arrays
+            inner = spine.x - spine.width / 2 - 0.3
+            for a, b in fourth:
+                rect(cell, "Metal4", a, y0, b, y1)
+                for c, d in free_pieces(a, b, [(-x_edge, -inner), (inner, x_edge)]):
+                    cuts(cell, "Via3", (c + d) / 2, (y0 + y1) / 2, d - c, y1 - y0)
+            for a, b in fifth:
+                rect(cell, "Metal5", a, y0, b, y1)
+                for c, d in fourth:
+                    if min(b, d) - max(a, c) >= 1.0:
+                        cuts(cell, "Via4", (max(a, c) + min(b, d)) / 2, (y0 + y1) / 2, min(b, d) - max(a, c), y1 - y0)
+
+    # SPINES
+    pins = {}
+    for rail, found in bars.items():
+        spine, (low, high) = rails[rail], reach[rail]
+        for x in (-spine.x, spine.x):
+            rect(cell, "Metal4", x - spine.width / 2, low, x + spine.width / 2, high)
+        pins[rail] = (spine, *max(found, key=lambda bar: bar[0])[1:3])
+    return pins
 
 
-def label_ports(cell, ports, channels, spines, reach, rails_x):
-    """A label on the top end of a spine, on the first track of a port with one channel, or on a rail's left spine."""
+def pin(cell, port, layer, x, y, x_half, y_half):
+    number, _ = LAYER[layer]
+    corners = (snap(x - x_half), snap(y - y_half)), (snap(x + x_half), snap(y + y_half))
+    cell.add(gdstk.rectangle(*corners, number, PIN))
+    cell.add(gdstk.Label(port, (snap(x), snap(y)), layer=number, texttype=TEXT))
+
+
+def label_ports(cell, ports, channels, spines, pins):
+    """A label on the top end of a spine, on the first track of a port with one channel, or on both spines of
+    a rail beside its bar with the most current."""
     for port in ports:
         if port in RAILS:
-            x, y = -rails_x[port], max(reach[port])
-            layer, x_half, y_half = "Metal4", RAIL_SPINE / 2, RAIL_BAR / 2
+            # The resistance extraction puts a port's node at its first label, so the main path's side
+            # comes first.
+            spine, y0, y1 = pins[port]
+            for x in (-spine.x, spine.x):
+                pin(cell, port, "Metal4", x, (y0 + y1) / 2, spine.width / 2, (y1 - y0) / 2)
         elif port in spines:
             x, first, last = spines[port]
             y = max(t.y for c in range(first, last + 1) for t in channels[c][0] if t.net == port)
-            layer, x_half, y_half = "Metal4", SPINE / 2, TRACK / 2
+            pin(cell, port, "Metal4", x, y, SPINE / 2, TRACK / 2)
         else:
             found = [t for tracks, _ in channels for t in tracks if t.net == port]
             if not found:
                 raise RuntimeError(f"port {port} has no terminal in the layout")
-            x, y = (found[0].x0 + found[0].x1) / 2, found[0].y
-            layer, x_half, y_half = "Metal3", 0.2, TRACK / 2
-        number, _ = LAYER[layer]
-        corners = (snap(x - x_half), snap(y - y_half)), (snap(x + x_half), snap(y + y_half))
-        cell.add(gdstk.rectangle(*corners, number, PIN))
-        cell.add(gdstk.Label(port, (snap(x), snap(y)), layer=number, texttype=TEXT))
+            pin(cell, port, "Metal3", (found[0].x0 + found[0].x1) / 2, found[0].y, 0.2, TRACK / 2)
 
 
 # TOP
@@ -1023,7 +1190,28 @@ class Plan:
     ties: list               # (row, unit, index) of those tied on Metal1
     spines: dict
     drops: list
-    rails_x: dict
+    rails: dict              # rail -> RailSpine
+
+
+def pinned(rows, rail):
+    """The tie line whose bar carries most of a rail's current. The rail is pinned where it meets the spines."""
+    return max((line for row in rows for line in row.lines if line.rail == rail), key=lambda line: line.current)
+
+
+def rail_spines(rows, half_width):
+    """A Metal4 spine of each rail on each side beyond the widest row, vss inside vdd. A spine carries the ends
+    of its rail's bars but the pinned one, and is wide enough for the cuts that join that one's end."""
+    found, x = {}, half_width + 1.5
+    for rail in ("vss", "vdd"):
+        top = pinned(rows, rail)
+        current = sum(2 * line.current for row in rows for line in row.lines if line.rail == rail and line is not top)
+        width = rail_width(current, least=RAIL_SPINE)
+        near, far = top.bar()
+        while math.prod(array(width, far - near)) < rail_cuts(2 * top.current):
+            width = round(width + 2 * GRID, 4)
+        found[rail] = RailSpine(snap(x + width / 2), width)
+        x = found[rail].x + width / 2 + 1.0
+    return found
 
 
 def plan(kit, devices):
@@ -1034,8 +1222,7 @@ def plan(kit, devices):
         row.lines = tie_lines(kit, row)
         row.depth = row_depth(row)
     half_width = max(abs(u.x + x) for row in rows for u in row.units() for x in u.extent())
-    rails_x = {"vss": half_width + 1.5 + RAIL_SPINE / 2}
-    rails_x["vdd"] = rails_x["vss"] + RAIL_SPINE + 1.0
+    rails = rail_spines(rows, half_width)
 
     # SPINES, DROPS AND TRACKS
     terminals, ties = terminals_of(rows)
@@ -1044,7 +1231,7 @@ def plan(kit, devices):
     terminals = [t for t in terminals if all(t is not d for d, _ in drops)]
     channels = []
     for channel in range(len(rows) + 1):
-        tracks = channel_tracks(terminals, spines, channel, rails_x)
+        tracks = channel_tracks(terminals, spines, channel, rails)
         channels.append((tracks, stack_tracks(tracks)))
 
     # ROWS AND CHANNELS FROM THE BOTTOM UP
@@ -1060,7 +1247,7 @@ def plan(kit, devices):
         if index < len(rows):
             rows[index].edge = y if rows[index].flipped else y + rows[index].depth
             y += rows[index].depth
-    return Plan(rows, channels, terminals, ties, spines, drops, rails_x)
+    return Plan(rows, channels, terminals, ties, spines, drops, rails)
 
 
 def draw(cell, placed, ports):
@@ -1077,8 +1264,8 @@ def draw(cell, placed, ports):
         rect(cell, "Metal4", x - SPINE / 2, min(ys) - TRACK / 2, x + SPINE / 2, max(ys) + TRACK / 2)
         for y_track in ys:
             cuts(cell, "Via3", x, y_track, SPINE, TRACK)
-    reach = draw_rails(cell, placed.rows, placed.channels, placed.drops, placed.rails_x)
-    label_ports(cell, ports, placed.channels, placed.spines, reach, placed.rails_x)
+    pins = draw_rails(cell, placed.rows, placed.channels, placed.spines, placed.drops, placed.rails)
+    label_ports(cell, ports, placed.channels, placed.spines, pins)
 
 
 def read(schematic):

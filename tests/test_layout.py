@@ -1,10 +1,14 @@
+import itertools
+import math
 from pathlib import Path
 
+import gdstk
 import pytest
 
-from layout.core import (SCHEMATIC, Kit, Strap, Track, abba, free_column, lift_straps, mirror_copy, mirror_name,
-                         mirrored_track, plan, preferred_column, read, resistor_length, resistor_segments,
-                         stack_tracks, touching, units)
+from layout.core import (INVERTER, INVERTER_UNITS, LAYER, RAIL_BARS, RAILS, SCHEMATIC, TOP, VIAS, Kit, Strap, Track,
+                         abba, bar_span, counterpart, draw, free_column, free_pieces, lift_straps, mirror_copy,
+                         mirror_name, mirrored_track, plan, preferred_column, rail_cuts, rail_width, read,
+                         resistor_length, resistor_segments, stack_tracks, touching, units)
 from layout.netlist import Device, NetlistError, flatten, number, read as read_netlist
 
 CHILD = """\
@@ -208,6 +212,27 @@ def test_one_strap_crossing_two_is_lifted_alone():
     assert lift_straps([long] + short, []) == [long]
 
 
+def test_free_pieces_skip_blocked_spans_and_slivers():
+    assert free_pieces(-10, 10, []) == [(-10, 10)]
+    assert free_pieces(-10, 10, [(2, 3), (-4, -3)]) == [(-10, -4), (-3, 2), (3, 10)]
+    assert free_pieces(-10, 10, [(-3, 2), (-4, -2)]) == [(-10, -4), (2, 10)]    # overlapping spans
+    assert free_pieces(-10, 10, [(-9.5, 9.5)]) == []                            # ends under 1 um
+    assert free_pieces(-10, 10, [(-12, -8), (8, 12)]) == [(-8, 8)]
+
+
+# RAIL SIZES
+
+def test_rail_width_and_cuts_follow_the_rule_with_margin():
+    # 4 mA with half again is 6 mA: 3 um of Metal2 to Metal5, 15 cuts
+    assert rail_width(4.0) == pytest.approx(3.0)
+    assert rail_width(4.0, 2) == pytest.approx(1.5)
+    assert rail_width(6.2, 2) == pytest.approx(2.33)        # 2.325 rounds up on the 10 nm grid
+    assert rail_width(0.1) == pytest.approx(0.6)            # never below the least bar
+    assert rail_cuts(4.0) == 15
+    assert rail_cuts(4.1) == 16
+    assert rail_cuts(0.001) == 1
+
+
 # THE DRAWN CORE
 
 @pytest.fixture(scope="module")
@@ -248,3 +273,136 @@ def test_every_terminal_has_a_track(core):
     for terminal in core.terminals:
         tracks = core.channels[terminal.channel][0]
         assert any(t.net == terminal.net and t.x0 <= terminal.x <= t.x1 for t in tracks)
+
+
+def test_inverter_units_interleave_about_a_common_centroid(core):
+    for device in INVERTER:
+        row = next(r for r in core.rows if any(u.name == device for u in r.units()))
+        placed = sorted(row.units(), key=lambda u: u.x + sum(u.extent()) / 2)
+        where = {name: [u.x + sum(u.extent()) / 2 for u in placed if u.name == name]
+                 for name in (device, counterpart(device))}
+        assert [len(xs) for xs in where.values()] == [INVERTER_UNITS, INVERTER_UNITS]
+
+        # same centroid on the axis, and the same second moment, which a nested pair lacks
+        main, copy = where.values()
+        assert sum(main) / len(main) == pytest.approx(0, abs=1e-3)
+        assert sum(copy) / len(copy) == pytest.approx(0, abs=1e-3)
+        assert sum(x * x for x in main) == pytest.approx(sum(x * x for x in copy), rel=1e-6)
+
+        # the two devices alternate, no more than two units of one side by side
+        names = [u.name for u in placed if u.name in where]
+        assert max(len(list(group)) for _, group in itertools.groupby(names)) <= 2
+
+        # a dummy finger beyond each end
+        inner = [u for u in placed if u.name in where or u.name == device + " dummy"]
+        assert inner[0].name == inner[-1].name == device + " dummy"
+        assert sum(u.name == device + " dummy" for u in placed) == 2
+
+
+# RAILS
+
+def shapes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == LAYER[layer]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return found
+
+
+def covered(rectangles, at, along, vertical=True):
+    """Length of metal through the point (at, along) across a bar, on a line x = at (vertical) or y = at."""
+    spans = sorted((r[1], r[3]) if vertical else (r[0], r[2]) for r in rectangles
+                   if (r[0] <= at <= r[2] if vertical else r[1] <= at <= r[3]))
+    low = high = None
+    for a, b in spans:
+        if high is None or a > high + 1e-6:
+            if low is not None and low <= along <= high:
+                break
+            low, high = a, b
+        else:
+            high = max(high, b)
+    return high - low if low is not None and low <= along <= high else 0.0
+
+
+def narrowest(rectangles, x0, x1, y, step=0.1):
+    return min(covered(rectangles, x0 + k * step, y) for k in range(int((x1 - x0) / step) + 1))
+
+
+def count(rectangles, x0, x1, y0, y1):
+    return sum(x0 <= (a + c) / 2 <= x1 and y0 <= (b + d) / 2 <= y1 for a, b, c, d in rectangles)
+
+
+# SG13G2 Process Specification, section 2.15, with half again in margin
+def least_width(current):
+    return 1.5 * current / 2.0 - 1e-6          # Metal2 to Metal5, 2 mA per um
+
+
+def least_cuts(current):
+    return math.ceil(1.5 * current / 0.4 - 1e-9)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    ports, devices = read(SCHEMATIC)
+    placed = plan(Kit(tmp_path_factory.mktemp("pcells")), devices)
+    cell = gdstk.Cell(TOP)
+    draw(cell, placed, ports)
+    return placed, cell
+
+
+def test_rail_bars_and_cuts_carry_the_tables_currents(drawn):
+    placed, cell = drawn
+    checked = set()
+    for row in placed.rows:
+        for line in row.lines:
+            half, layers = RAIL_BARS[(row.name, line.rail)]
+            end = 2 * half              # both halves, fed from one side
+            y0, y1 = bar_span(row, line)
+            y = (y0 + y1) / 2
+            spine = placed.rails[line.rail]
+            for sign in (-1, 1):
+                x0, x1 = sorted((0.0, sign * spine.x))
+                width = sum(narrowest(shapes(cell, layer), x0, x1, y) for layer in layers)
+                assert width >= least_width(end), f"{row.name} {line.rail} bar, {width:.2f} um"
+                assert count(shapes(cell, "Via1"), x0, x1, y0, y1) >= least_cuts(half)
+                for pair in zip(layers, layers[1:]):
+                    assert count(shapes(cell, VIAS[pair]), x0, x1, y0, y1) >= least_cuts(end)
+
+                # the cuts from the bar's top layer up to its Metal4 spine
+                x_spine = sign * spine.x
+                for via in ("Via2", "Via3")[len(layers) - 1:]:
+                    found = count(shapes(cell, via), x_spine - spine.width / 2, x_spine + spine.width / 2, y0, y1)
+                    assert found >= least_cuts(end), f"{row.name} {line.rail}: {found} {via} at its spine"
+            checked.add((row.name, line.rail))
+    assert checked == set(RAIL_BARS)
+
+
+def test_rail_spines_carry_their_other_bars(drawn):
+    placed, cell = drawn
+    metal4 = shapes(cell, "Metal4")
+    for rail in RAILS:
+        bars = sorted(2 * current for (_, name), (current, _) in RAIL_BARS.items() if name == rail)
+        spine = placed.rails[rail]
+        spans = [bar_span(row, line) for row in placed.rows for line in row.lines if line.rail == rail]
+        low, high = min(s[0] for s in spans), max(s[1] for s in spans)
+        for x in (-spine.x, spine.x):
+            width = min(covered(metal4, low + k * 0.1, x, vertical=False) for k in range(int((high - low) / 0.1) + 1))
+            assert width >= least_width(sum(bars[:-1]))
+            assert width >= 2.0 - 1e-6
+
+
+def test_rail_current_leaves_only_through_tie_lines(drawn):
+    # drops and rail tracks reach gates and capacitor plates alone, so the table holds every supply current
+    placed, _ = drawn
+    for terminal in placed.terminals + [t for t, _ in placed.drops]:
+        if terminal.net in RAILS:
+            role = terminal.unit.template.terminals[terminal.index][0]
+            assert role == "g" or terminal.unit.template.cell.name.startswith("cmim"), terminal.unit.name
+
+
+def test_rails_are_pinned_on_both_sides(drawn):
+    _, cell = drawn
+    for rail in RAILS:
+        xs = [label.origin[0] for label in cell.labels if label.text == rail]
+        assert len(xs) == 2 and xs[0] == pytest.approx(-xs[1]) and xs[0] < 0

@@ -86,10 +86,13 @@ corners, the flow and five faults.
 
 ![rx_core layout](doc/layout.png)
 
-The layout above is `make layout-png`, drawn from the GDS that `make layout` builds: 177 by 92 um,
-with the TIA pair's inverters interleaved about the axis, the feedback legs interleaved below them
-and the CTLE halves mirrored. Its DRC is clean and it matches its schematic in LVS
-(`signoff run signoff/rx_core.toml`).
+The layout above is `make layout-png`, drawn from the GDS that `make layout` builds: 172.5 by 95 um,
+with the TIA pair's inverters interleaved about the axis (main and dummy units ABBA, a dummy finger
+at each end), the feedback legs interleaved below them and the CTLE halves mirrored. The rails are
+sized to the kit's current-density rule at the fast_hot currents with half again in margin, for a
+core fed from either side, and vdd and vss are pinned on the spines at both edges; `make ir`
+records their drop on an extraction with wire resistance (doc/ir_drop.rst). Its DRC is clean and
+it matches its schematic in LVS (`signoff run signoff/rx_core.toml`).
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -117,6 +120,7 @@ it):
 | `make mismatch300` | 300 samples of psrr and offset at slow_cold; 19 minutes with `python3 -m juniper_rx.mismatch --jobs 6` | doc/mismatch_300.rst |
 | `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 9 minutes | doc/design_review.rst |
 | `make layout-png` | the layout plot | doc/layout.png |
+| `make ir` | the offset bench's operating points at fast_hot on the core extracted with wire resistance: rail drop and main sink at 0 uA, about a minute | doc/ir_drop.rst |
 | `make tables` | the gm/ID and inverter tables in build/tables | |
 | `make model` | compiles model/juniper_rx.va with OpenVAF to build/model/juniper_rx.osdi (also part of `make check`) | |
 | `make flow` | the stock OpenROAD flow of rx_ctrl with timing at the slow and fast corners, about 2 minutes | doc/datasheet.rst |
