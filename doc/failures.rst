@@ -404,7 +404,14 @@ Layout builds side by side
   started together by hand then all finished, and both faults were caught in the next CI run.
 
 Measurements and the photodiode bias
-====================================
+=============================
+The drawn core's rails
+======================
+
+These entries come from sizing the core's rails and interleaving its TIA NMOS pair. The figures
+are from ``make ir`` (the offset bench at fast_hot on rx_core extracted with wire resistance) unless
+an entry names another run.
+
 
 These entries come from mending the eye and operating-point measurements and adding vpd. Figures
 are from ``signoff sim`` on the extracted core unless an entry names another run.
@@ -470,3 +477,46 @@ String test in the psrr deck
   not available".
 - Cause: ``if $cathode eq 'vpd'`` made ngspice evaluate vpd as a vector.
 - Fix: the loop runs over 0 and 1 and tests a number.
+=======
+Rails of the drawn core
+-----------------------
+
+- Failed: each rail was one 0.6 um Metal2 bar with four Via2 and four Via3 at each spine, labelled
+  on the left spine alone, against 12.5 mA of supply current at fast_hot; the kit's rule allows
+  about 1.2 mA in that bar at 105 C. ``make ir`` on that layout gave 85.9 mV of vdd drop, 57.6 mV
+  of vss rise, and a main sink at 0 uA of 14.3 uA against 30.6 uA with capacitance only. The
+  offset deck read it as 34.8 uA, since it takes v(ss) against ground and so counted the 23 mV of
+  vss rise under the sink's resistor as current; the record gives both.
+- Cause: the bars were drawn for a few mA without a current budget, and Magic's resistance
+  extraction puts a port's node at its first label, so the core is fed from one side whatever
+  labels follow: a second label on the right spine alone changed no figure, and with the right
+  label first the deck read the sink as 58.6 uA.
+- Fix: the layout script holds a table of each half row's supply current at fast_hot, and each
+  bar is sized for both halves, since one side may feed it: Metal2 and Metal3 of 4.65 um (vss) and
+  4.68 um (vdd, drawn 10.5 um, as deep as the pmos row's capacitors) with Via2 along them, Metal4
+  and Metal5 wherever no other net or capacitor lies, two rows of Via1 on the tie strips, and Via3
+  arrays at the spines for the whole current. vdd and vss are labelled on both spines. ``make ir``
+  now gives 5.6 mV and 8.3 mV, and a sink of 29.6 uA (32.2 uA as the deck reads it) against
+  30.6 uA; with the right label first the drops are the same and the deck reads 32.8 uA.
+- Attempts, each the bench of ``make ir`` read at 0 uA (vdd drop, vss rise, sink as the deck reads
+  it):
+
+  - Metal2 and Metal3 of 2.33 um, sized for each half alone: 23.9 mV, 22.8 mV, 33.1 uA.
+  - Sized for both halves, with Metal4 on the vdd bar: 12.0 mV, 14.1 mV, 32.1 uA.
+  - The same at 1.8 times the width: 8.0 mV, 10.9 mV; the rest lay in the devices' source stripes.
+  - Metal4 wherever free on both bars and two rows of Via1: 9.9 mV, 9.5 mV, 31.3 uA.
+  - The TIA NMOS pair interleaved in two-finger units, so that no source stripe serves two fingers,
+    the vdd bar grown to the pmos row's far side and Metal5 added: 5.6 mV, 8.2 mV, 32.2 uA.
+
+Metal1 of the device cells
+--------------------------
+
+- Failed (open): the PCells' source and drain stripes and the tie stubs are 0.16 um of Metal1 and
+  carry more than the kit's 1 mA per um at fast_hot: 0.75 mA in the TIA NMOS's inner drain stripe
+  (4.7 mA/um), 0.38 mA in its source stripe, 0.62 mA in the CTLE's inner stripe and about 0.35 mA
+  in the PMOS stripes (device currents at the offset bench's operating point, schematic).
+- Cause: the rail work sized the bars, spines and vias; the stripes inside each device cell come
+  from the kit's PCell as drawn.
+- Fix: none yet. It needs straps on a second metal over each finger, or more and narrower
+  fingers, which is device-level work still to do.
+
