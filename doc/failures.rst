@@ -404,14 +404,7 @@ Layout builds side by side
   started together by hand then all finished, and both faults were caught in the next CI run.
 
 Measurements and the photodiode bias
-=============================
-The drawn core's rails
-======================
-
-These entries come from sizing the core's rails and interleaving its TIA NMOS pair. The figures
-are from ``make ir`` (the offset bench at fast_hot on rx_core extracted with wire resistance) unless
-an entry names another run.
-
+====================================
 
 These entries come from mending the eye and operating-point measurements and adding vpd. Figures
 are from ``signoff sim`` on the extracted core unless an entry names another run.
@@ -477,7 +470,14 @@ String test in the psrr deck
   not available".
 - Cause: ``if $cathode eq 'vpd'`` made ngspice evaluate vpd as a vector.
 - Fix: the loop runs over 0 and 1 and tests a number.
-=======
+
+The drawn core's rails
+======================
+
+These entries come from sizing the core's rails and interleaving its TIA NMOS pair. The figures
+are from ``make ir`` (the offset bench at fast_hot on rx_core extracted with wire resistance) unless
+an entry names another run.
+
 Rails of the drawn core
 -----------------------
 
