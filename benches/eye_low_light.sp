@@ -20,7 +20,7 @@ Xen en vdd 0 pin level=1
 
 * Outputs near their level, because the solver can land on a false point above vdd, and the loop's
 * nodes near theirs, because it can also land on one with the sink gate far below vss.
-.nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62
+.nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

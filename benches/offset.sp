@@ -20,7 +20,7 @@ XRref ref 0 0 rppd w=1u l=4.6u
 
 * Outputs near their level, because the solver can land on a false point above vdd, and the loop's
 * nodes near theirs, because it can also land on one with the sink gate far below vss.
-.nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62
+.nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62
 
 .control
 set num_threads=1

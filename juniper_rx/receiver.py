@@ -12,7 +12,7 @@ CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias", "pdbias")
 # the outputs look normal. Starting values near the true levels of the outputs, the sink gate and
 # the op-amp's output lead it to the physical point, and ngspice.run voids a run in which any
 # node of any point leaves the rails.
-NODESET = ".nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62"
+NODESET = ".nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62"
 OP_CHECK = f"op\n{rails.DUMP}"
 LEVELS = ("rx_core", "juniper_rx")
 DRAWN = {"rx_core": ("tia", "ctle")}

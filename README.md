@@ -3,7 +3,7 @@
 juniper-rx is the optical receiver front end of a 1.25 Gb/s NRZ short-reach link chip, a hard macro on
 IHP SG13G2 built from 1.2 V sg13_lv devices and the kit's rppd, rhigh and cap_cmim passives. A
 wire-bonded photodiode drives an inductor-less inverter shunt-feedback TIA. A matched dummy TIA, whose
-input copies the main input's capacitance rail by rail, makes the output pseudo-differential, so supply
+input copies the main input's capacitance node by node, makes the output pseudo-differential, so supply
 ripple from a neighbouring SerDes lands in the common mode. An inverter TAS-TIS CTLE restores bandwidth,
 source followers drive 50 fF per side, and a DC offset cancellation loop sinks the average photocurrent
 at the TIA input. R_F has a 3-bit trim and the loop has an enable pin.
@@ -63,11 +63,11 @@ loads. The schematic figures come from `signoff sim signoff/juniper_rx.toml BENC
 the worst of its row at the corner named, where the extracted run found its worst. The corners are
 tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
 passives). The last lines of the runs are `SIGNOFF PASS juniper_rx` and `SIGNOFF PASS rx_core`.
-signoff/juniper_rx_macro.toml, whose one row is the supply rejection of the whole drawn macro,
-ends `SIGNOFF OPEN`, because the macro is not drawn yet; its row and the layout stand in
-signoff/pending, and the row runs on the schematic meanwhile. The model rows compare the Verilog-A model with the extracted core, and
-the control register's rows come from its RTL and its routed netlist. The whole set of
-characteristics, the register map and the model's parameters are in the
+signoff/juniper_rx_macro.toml, whose one row is the supply rejection of the whole drawn macro, ends
+`SIGNOFF OPEN`, because the macro is not drawn yet. That row and the macro's layout stand in
+signoff/pending, and the row runs on the schematic meanwhile. The model rows compare the Verilog-A
+model with the extracted core, and the control register's rows come from its RTL and its routed
+netlist. The whole set of characteristics, the register map and the model's parameters are in the
 [datasheet](doc/datasheet.rst).
 
 | Row | Limit | Worst corner | Schematic | Extracted | Status |
