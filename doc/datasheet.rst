@@ -121,16 +121,17 @@ leaves the 5 mV band.
 
 .. include:: electrical.rst
 
-The noise density and the response at each corner are below, from ``make plots`` (``signoff sim``
-of the trim bench at the three corners, extracted core); their integrated noise and bandwidth equal
-the CI run's. slow_cold peaks by 2.0 dB near 0.5 GHz at its trimmed code.
+The noise density and the response at each corner are below, drawn by the plot steps of ``make
+plots`` from the CI run's trim bench at the three corners (extracted core). slow_cold peaks by
+2.0 dB near 0.5 GHz at its trimmed code.
 
 .. image:: response.png
 
 .. image:: noise_density.png
 
-The eye at fast_hot, the corner with the least eye over noise, is from ``make eye CORNER=fast_hot``
-(extracted core): 8.59 mV of eye height over 0.53 mVrms of noise, 0 bit errors.
+The eye at fast_hot, the corner with the least eye over noise, is the CI run's eye bench at that
+corner (extracted core), drawn by the plot step of ``make eye CORNER=fast_hot``: 8.63 mV of eye
+height over 0.53 mVrms of noise, 0 bit errors.
 
 .. image:: eye_fast_hot.png
 
@@ -329,8 +330,8 @@ model's defaults are the tt fit.
 
 .. include:: model_parameters.rst
 
-The model against the extracted core at code 4, from ``make plots`` (``signoff sim`` of the model
-bench at the three corners), with the offset loop's high-pass below 1 MHz:
+The model against the extracted core at code 4, drawn by the plot step of ``make plots`` from the
+CI run's model bench at the three corners, with the offset loop's high-pass below 1 MHz:
 
 .. image:: model_response.png
 
@@ -377,8 +378,13 @@ schematic.
 Layout
 ------
 
-rx_core is drawn by ``make layout`` (layout/core.py) from the kit's PCells, 177 by 92 um. Its DRC is
-clean, it matches its schematic in LVS, and its extracted capacitance is 434 fF of wiring in all
-(``signoff run signoff/rx_core.toml``).
+rx_core is drawn by ``make layout`` (layout/core.py) from the kit's PCells, 172.5 by 95 um. Its DRC
+is clean, it matches its schematic in LVS, and its extracted capacitance is 517 fF of wiring in
+all (``signoff run signoff/rx_core.toml`` in CI). The TIA pair's PMOS and NMOS are both interleaved
+ABBA about the axis with a dummy finger at each end. The rails are sized to the kit's
+current-density rule at the fast_hot currents with half again in margin, for a core fed from
+either side, and vdd and vss are pinned at both edges. On an extraction with wire resistance at
+fast_hot the worst vdd drop is 5.6 mV and the vss rise 8.3 mV (``make ir``, doc/ir_drop.rst). The
+device cells' own Metal1 stripes still carry more than the rule allows (doc/failures.rst).
 
 .. image:: layout.png

@@ -418,9 +418,9 @@ Eye checked past the stimulus
   at 274.0 ns and held its last level, a 1, to the record's end at 275 ns, where the pattern expected
   a 0. The 1.25 Gb/s benches had the same boundary and passed because their held level matched.
 - Fix: ``eye()`` takes the number of bits the stimulus carries and checks only those, and the
-  stimuli run 16 bits past the record. eye_2g5 now reads 10.10 mV at tt with no error
-  (``signoff sim ... eye_2g5 --corner tt,slow_cold,fast_hot``), 3.36 mV at slow_cold and 8.69 mV
-  at fast_hot.
+  stimuli run 16 bits past the record. eye_2g5 then read 10.10 mV at tt with no error, 3.36 mV
+  at slow_cold and 8.69 mV at fast_hot (``signoff sim ... eye_2g5 --corner tt,slow_cold,fast_hot``,
+  on the core as drawn before its rails were resized).
 - The model's PRBS-15 record had the same boundary: its source ended 2 ns before the record. At tt
   the wander read 3.14 mV with the old source and 0.77 mV with the bits past the source left out
   (the same fitted card run both ways, outside CI), so the wander recorded before was mostly those
@@ -437,6 +437,10 @@ False operating point in a mismatch sample
   node lies more than 0.1 V outside the rails; the sink gate and the op-amp's output start at
   0.62 V. A ``save`` before an ``op`` limits what ``print all`` sees, so the block decks that saved
   a few vectors now save after the point or save all.
+- A start on the op-amp's output alone met a singular matrix at its Miller zero node in the TIA
+  loop decks of the stability bench at slow_cold on the schematic (``signoff sim ... stability
+  --schematic``), and ngspice.run counts that warning as a failure. The zero node, which sits at
+  the output's level at DC, now starts at 0.62 V too, and the bench runs.
 
 Photodiode cathode on a quiet node
 ----------------------------------

@@ -73,30 +73,30 @@ netlist. The whole set of characteristics, the register map and the model's para
 | Row | Limit | Worst corner | Schematic | Extracted | Status |
 |---|---|---|---|---|---|
 | Transimpedance after trim (dBOhm) | 59 to 61 | tt, code 3 | 59.66 | 59.70 | met |
-| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.991 | 0.981 | met |
+| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.991 | 0.978 | met |
 | Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 5 | 0.547 | 0.546 | met |
-| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | @@S_EYE@@ | 16.3 | met |
+| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.3 | 16.3 | met |
 | Bit errors, PRBS-7 | 0 | every corner | 0 | 0 | met |
-| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | @@S_PSRR@@ | −28.3 | met |
-| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | @@S_QUIET@@ | −25.2 | met |
-| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | @@S_QUIETNOM@@ | −26.4 | met |
+| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −28.0 | −28.2 | met |
+| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | −25.5 | −25.0 | met |
+| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | −26.8 | −26.4 | met |
 | Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −28.0 | not drawn | pending |
-| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.40 | 3.28 | met |
+| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.40 | 3.30 | met |
 | Power (mW) | ≤ 15 at tt | tt | 7.53 | 7.53 | met |
 | TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.7 | 58.3 | met |
-| CTLE TIS phase margin (deg) | ≥ 45 | slow_cold | 60.6 | 61.5 | met |
-| Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.4 | 80.4 | met |
+| CTLE TIS phase margin (deg) | ≥ 45 | slow_cold | 60.6 | 61.4 | met |
+| Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.4 | 80.3 | met |
 | Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.8 | 14.8 | met |
-| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | @@S_CORE@@ | −26.8 | met |
-| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | @@S_SINK@@ | 19.9 | met |
-| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | fast_hot | 3.32 / 3.35 | −1.75 / 1.72 | met |
-| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 113 / 131 | 100 / 135 | met |
+| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −26.8 | −27.0 | met |
+| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | slow_cold | 20.4 | 20.2 | met |
+| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | fast_hot; tt on the schematic | 3.43 / 3.45 | −1.79 / −1.76 | met |
+| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 113 / 131 | 113 / 141 | met |
 | Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | 91.0 | met |
-| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.00, 1.003 | 60.03, 0.989 | met |
-| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.501, 0.504 | 0.501, 0.501 | met |
-| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 57.98 to 61.90 | 58.03 to 61.96 | stretch |
-| Chain offset referred to the input, sigma (uA) | printed | tt | 4.89 | 3.68 | stretch |
-| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot, code 7 | not run | −3.27 | met |
+| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.00, 1.003 | 60.04, 0.986 | met |
+| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.501, 0.504 | 0.500, 0.500 | met |
+| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 57.98 to 61.91 | 58.03 to 61.96 | stretch |
+| Chain offset referred to the input, sigma (uA) | printed | tt | 4.83 | 3.78 | stretch |
+| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot, code 7 | not run | −3.12 | met |
 | Control register bench failures (44 checks) | 0 | no corner | — | 0 | met |
 | Outputs unknown after reset in Icarus | 0 | no corner | — | 0 | met |
 | Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | — | 2.64, 0.128 | met |
@@ -109,19 +109,21 @@ over the 1 dB aimed at; doc/failures.rst has the attempts.
 
 The 2.5 Gb/s eye read −0.29 mV with one bit error until it was found that the eye measurement
 checked a bit past the end of its stimulus. It now checks only the bits that the stimulus carries,
-and the stimuli run past the record, so the eye reads 10.10 mV with no error at tt (3.36 mV at
+and the stimuli run past the record, so the eye reads 10.10 mV with no error at tt (3.29 mV at
 slow_cold and 8.69 mV at fast_hot in `signoff sim ... eye_2g5`, extracted core). The model's
-PRBS-15 record had the same boundary, and its baseline wander now reads 0.77, 0.91 and 0.81 mV at
+PRBS-15 record had the same boundary, and its baseline wander now reads 0.74, 0.89 and 0.79 mV at
 tt, slow_cold and fast_hot in the CI run, against 3.12, 2.31 and 2.71 mV before. Every bench now
 voids a run whose operating point leaves the rails at any node, and the 300-sample records at
 slow_cold and fast_hot (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) passed that
 check in every sample.
 
-`bash .ci/run` took 18 min 14 s on a clean clone on 8 cores, with other simulations on the machine,
-with 450 mismatch runs (supply rejection with both cathode bonds, offset, the drawn core's row, the
-macro's row on the schematic and the chain's raw offset, 30 samples at three corners each), the
-model bench at three corners, the flow and six faults. psrr took 9 minutes of the run's time, trim
-10, eye 6 and eye_2g5 5, each side by side with the others.
+`bash .ci/run` took 23 min 27 s on a clean clone on 8 cores, while a 300-sample record ran beside
+it five simulations at a time, with 450 mismatch runs (supply rejection with both cathode bonds,
+offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
+samples at three corners each), the model bench at three corners, the flow and six faults. The
+benches ran side by side. From the first run to the last of each, trim took 12.4 minutes, psrr 11,
+eye 7, eye_2g5 6, model 4, flow 3, stability and startup under 2 each, and offset, raw_offset,
+macro_psrr and core_psrr 1 to 2 each; the faults took 3.7 minutes after them.
 
 ![rx_core layout](doc/layout.png)
 
@@ -135,9 +137,9 @@ it matches its schematic in LVS (`signoff run signoff/rx_core.toml`).
 
 ![eye at tt](doc/eye_tt.png)
 
-The eye above is the main job's output at tt (`make eye`, extracted core), 10 uApp PRBS-7 at
-1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.58 mV of eye height and
-0.51 mVrms of noise.
+The eye above is the CI run's eye bench at tt (extracted core), drawn as `make eye` draws it,
+10 uApp PRBS-7 at 1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.58 mV of eye
+height and 0.51 mVrms of noise.
 
 ## Set-up and use
 
@@ -171,11 +173,12 @@ it):
 
 The project needs the `signoff` command, which is installed on the machine. It runs the benches at
 every locked corner and mismatch sample and holds each figure to the limits in
-signoff/juniper_rx.limits.toml and signoff/rx_core.limits.toml, unchanged copies of the locked
-specification limits. signoff/juniper_rx.toml judges the whole receiver with the extracted core,
-and signoff/rx_core.toml runs DRC, LVS and extraction on the drawn core and its own supply
-rejection row. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is in signoff/pending.
+signoff/juniper_rx.limits.toml, signoff/rx_core.limits.toml and signoff/juniper_rx_macro.limits.toml,
+unchanged copies of the locked specification limits. signoff/juniper_rx.toml judges the whole
+receiver with the extracted core, signoff/rx_core.toml runs DRC, LVS and extraction on the drawn
+core and its own supply rejection row, and signoff/juniper_rx_macro.toml will do the same for the
+whole macro once it is drawn. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed is in signoff/pending.
 
 ## Layout of the repository
 
