@@ -99,7 +99,7 @@ def run(deck_text, folder, name="run", timeout=1800):
     if proc.returncode != 0 or fatal:
         raise SimulationError(f"{deck} failed: " + "; ".join(fatal[:5] or [f"exit {proc.returncode}"]))
     # a deck that dumps its operating points is void when any node leaves the rails
-    if rails.DUMP in deck_text:
+    if rails.DUMPS.search(deck_text):
         try:
             rails.check_folder(folder)
         except rails.RailError as exc:

@@ -16,6 +16,8 @@ MARK = "* operating point"
 # ngspice control lines after each op: every node of the point, appended to FILE
 DUMP = f"""echo "{MARK}" >> {FILE}
 print all >> {FILE}"""
+# a deck that dumps, at any indentation, inside a loop or not
+DUMPS = re.compile(rf"^\s*print\s+all\s*>>\s*{re.escape(FILE)}\s*$", re.M)
 
 
 class RailError(ValueError):

@@ -111,3 +111,12 @@ def test_ngspice_run_voids_a_point_outside_the_rails(tmp_path, level, caught):
     else:
         ngspice.run(deck, tmp_path)
         assert rails.check_folder(tmp_path) == 1
+
+
+def test_ngspice_run_checks_a_dump_inside_a_loop(tmp_path):
+    # block decks dump inside foreach loops, indented
+    indented = "\n".join("  " + line for line in rails.DUMP.splitlines())
+    deck = DECK.replace("{level}", "-0.5").replace("op\n" + rails.DUMP, "foreach run 1\n  op\n" + indented + "\nend")
+    assert "  print all" in deck
+    with pytest.raises(ngspice.SimulationError, match="outside the rails"):
+        ngspice.run(deck, tmp_path)
