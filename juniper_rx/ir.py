@@ -81,30 +81,30 @@ def drops(points):
     return worst
 
 
+def only(path, pattern, what):
+    """The one match of pattern in a file; a missing file or any other count fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise IrError(f"{path} is missing")
+    found = pattern.findall(path.read_text())
+    if len(found) != 1:
+        raise IrError(f"{path} holds {what} {len(found)} times, not once")
+    return found[0]
+
+
 def sink(log):
     """The main sink current at 0 uA (uA) that the offset deck prints once in its run log."""
-    log = Path(log)
-    if not log.is_file():
-        raise IrError(f"{log} is missing")
-    found = SINK.findall(log.read_text())
-    if len(found) != 1:
-        raise IrError(f"{log} prints sink_0ua_ua {len(found)} times, not once")
+    text = only(log, SINK, "sink_0ua_ua")
     try:
-        return float(found[0])
+        return float(text)
     except ValueError:
-        raise IrError(f"{log}: sink_0ua_ua is {found[0]!r}, not a number") from None
+        raise IrError(f"{log}: sink_0ua_ua is {text!r}, not a number") from None
 
 
 def local_sink(points, reading, netlist):
     """The sink current at 0 uA with its resistor's drop taken to the resistor's own vss piece. The deck
     reads v(ss) against ground, which on a resistance extraction counts the local vss rise as current."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise IrError(f"{netlist} is missing")
-    found = DEGENERATION.findall(netlist.read_text())
-    if len(found) != 1:
-        raise IrError(f"{netlist} holds {len(found)} rppd on the net ss, not one")
-    top, bottom = (CORE + node.lower() for node in found[0])
+    top, bottom = (CORE + node.lower() for node in only(netlist, DEGENERATION, "an rppd on the net ss"))
     matching = [values for values in points
                 if all(name in values for name in (CORE + "ss", "ref", top, bottom))
                 and abs(values[CORE + "ss"] / values["ref"] * REFERENCE_UA - reading) <= 1e-3 * abs(reading)]
