@@ -451,7 +451,8 @@ Photodiode cathode on a quiet node
   cathode moved off vdd left the replica alone on the ripple.
 - Fix: the cathode bias pin vpd from pdbias, with the replica returned to vpd. With the cathode on a
   quiet node the nominal die now reads -28.6 dB at tt, -26.4 dB at slow_cold and -31.3 dB at
-  fast_hot (``signoff sim ... psrr --samples 0``).
+  fast_hot (``signoff sim ... psrr --samples 0``, extracted core as drawn before its rails were
+  resized).
 
 Filter capacitor of pdbias
 --------------------------
@@ -459,13 +460,15 @@ Filter capacitor of pdbias
 - Failed: a feed of about 200 Ohm with 20 to 25 pF, as planned, cannot keep vpd above 0.7 V at
   1.1 mA at ss, 1.08 V, 85 C and still hold the filter corner at 30 MHz at ff, 1.32 V, 0 C.
 - Cause: the feed PMOS's on-resistance spreads about 1.6 times between those two corners, and at
-  1.1 mA it nears saturation at the slow one. A 200 Ohm feed with 25 pF gave 0.65 V there.
+  1.1 mA it nears saturation at the slow one. A 200 Ohm feed with 25 pF gave 0.65 V there, in
+  scratch runs of the block deck on the schematic that are not kept.
 - Fix: the feed is 88 um by 1 um (133 to 214 Ohm), and the capacitor 42 pF, a thin-oxide PMOS in
   inversion of 880 um by 4 um, which leaks about a ninth of an NMOS of the same area at fast_hot.
-  Every block figure meets its range at the twelve corners of ``make crossed``. Its gate leakage,
+  Every block figure meets its range at the twelve corners of ``make crossed`` (schematic). Its gate leakage,
   which also flows in the feed, is 1.38 uA at fast_hot.
-- Wide single-finger PMOS in the sweeps did not lose resistance as W grew, because the model
-  depends on the finger width; the feed uses fingers of 4 um and the capacitor 10 um.
+- Wide single-finger PMOS in the scratch sweeps (schematic, not kept) did not lose resistance as W
+  grew, because the model depends on the finger width; the feed uses fingers of 4 um and the
+  capacitor 10 um.
 
 String test in the psrr deck
 ----------------------------
