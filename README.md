@@ -117,8 +117,8 @@ voids a run whose operating point leaves the rails at any node, and the 300-samp
 slow_cold and fast_hot (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) passed that
 check in every sample.
 
-`bash .ci/run` took 23 min 27 s on a clean clone on 8 cores, while a 300-sample record ran beside
-it five simulations at a time, with 450 mismatch runs (supply rejection with both cathode bonds,
+`bash .ci/run` took 21 min 46 s on a clean clone on 8 cores with nothing else running (23 min 27 s
+in an earlier run of the same figures with a 300-sample record beside it), with 450 mismatch runs (supply rejection with both cathode bonds,
 offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
 samples at three corners each), the model bench at three corners, the flow and six faults. The
 benches ran side by side. From the first run to the last of each, trim took 12.4 minutes, psrr 11,
