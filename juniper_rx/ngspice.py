@@ -68,6 +68,20 @@ def header(corner="tt"):
     ]) + "\n"
 
 
+def move(header_text, vdd=None, temp=None):
+    """A header with its supply and temperature lines replaced; each must stand there once."""
+    text = header_text
+    for pattern, line, value in ((r"^\.temp[ \t]+\S+[ \t]*$", ".temp {:g}", temp),
+                                 (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", ".param vdd={:g}", vdd)):
+        if value is None:
+            continue
+        found = re.findall(pattern, text, re.M | re.I)
+        if len(found) != 1:
+            raise SimulationError(f"the header has {len(found)} lines like {line.format(0)!r}, not one")
+        text = re.sub(pattern, line.format(value), text, flags=re.M | re.I)
+    return text
+
+
 def write_spiceinit(folder):
     osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

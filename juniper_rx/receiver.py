@@ -1,4 +1,5 @@
 import argparse
+import copy
 import os
 import re
 from pathlib import Path
@@ -51,6 +52,15 @@ class Setting:
             self.cells = "".join(read(ngspice.ROOT / "spice" / f"{cell}.spice") for cell in CELLS)
             self.folder = args.out or ngspice.ROOT / "build" / prog.split()[-1].split(".")[-1] / args.corner
         self.folder.mkdir(parents=True, exist_ok=True)
+
+    def moved(self, vdd, temp):
+        """The same bench at another supply and temperature, in a folder of its own."""
+        other = copy.copy(self)
+        other.header = ngspice.move(self.header, vdd=vdd, temp=temp)
+        other.vdd = vdd
+        other.folder = self.folder / f"{vdd:g}v_{temp:g}c"
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
 
     def netlist(self):
         """The whole receiver with the bench front end, as one text."""

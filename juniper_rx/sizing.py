@@ -48,6 +48,10 @@ RPPD_SHEET_OHM = 260.0
 RPPD_HEADS_OHM = 55.0  # both heads of a 1 um wide rppd, from a tt .op of l = 5 um
 CMIM_F_PER_UM2 = 1.5e-15
 
+# off-state load of the high-light R_F leg and sink leg, an estimate until they are built
+HIGH_LIGHT_INPUT_F = 80e-15
+HIGH_LIGHT_OUTPUT_F = 30e-15
+
 
 class SizingError(RuntimeError):
     pass
@@ -89,6 +93,8 @@ def half(side, candidate):
             f"VI{side} vdd tia_vdd_{side} 0",
             *inverter(f"T{side}", f"in_{side}", f"tia_{side}", f"tia_vdd_{side}", c.wn_um, c.wp_um, c.l_um),
             rppd(f"XRF{side}", f"in_{side}", f"tia_{side}", c.rf_ohm),
+            f"XHLI{side} in_{side} 0 cparasitic c={HIGH_LIGHT_INPUT_F * 1e15:g}f",
+            f"XHLO{side} tia_{side} 0 cparasitic c={HIGH_LIGHT_OUTPUT_F * 1e15:g}f",
             # CTLE input inverter, its output held by a self-biased copy in place of the TIS input
             *inverter(f"C{side}", f"tia_{side}", f"ctle_{side}", "vdd", 4, 8, 0.3),
             *inverter(f"R{side}", f"ctle_{side}", f"ctle_{side}", "vdd", 4, 8, 0.3),
@@ -395,29 +401,35 @@ def plot(path, results, chosen=None):
     plt.close(figure)
 
 
-# CHAIN OVER CORNERS
-# The second stage keeps the TIA pair and sets the CTLE's gain and boost over every locked corner
-# and the crossed ones that bind: the TIS feedback is an rppd in parallel with a transmission gate,
-# so the rppd share sets how much of the gain follows absolute gm, and Gm2 sets the boost.
-CHAIN_RUN_NAME = "chain corner grid"
-CHAIN_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold", "fast_low_hot")
-CHAIN_CODES = range(1, 7)
-CHAIN_TARGET_DB = 60.0
-CHAIN_TOLERANCE_DB = 0.5
+# CHAIN OVER THE BOX
+# A part is trimmed once, at 1.2 V and 27 C, and the code then holds from 1.08 to 1.32 V and 0 to
+# 85 C. So the second stage is sized for the drift of the chain's gain over that box within each
+# process, at a frozen code; the spread between processes is left to the trim. The TIS feedback is
+# an rppd in parallel with a long NMOS gate and a short PMOS gate, and their shares against Gm1 set
+# how the gain follows supply and temperature. The high-light parts' off-state load is present as
+# an estimate, so that the bandwidth holds once they are built.
+CHAIN_RUN_NAME = "chain box grid"
+CHAIN_PROCESSES = ("tt", "slow_cold", "fast_hot")  # each locked corner's process and passives
+TRIM_POINT = (1.2, 27)
+BOX = ((1.08, 0), (1.08, 85), (1.32, 0), (1.32, 85))
+CHAIN_CODE = 4
+DRIFT_AIM_DB = 0.4
 BANDWIDTH_AIM_HZ = 1.1e9
 NOISE_AIM_A = 0.5e-6
-R2_LENGTHS_UM = (10.0, 12.0, 14.0)
-GATE_SCALES = (0.75, 1.0, 1.25)
-BOOST_SCALES = (0.75, 1.0, 1.25)
-GATE_UNIT_UM = (4.0, 8.0)  # feedback gate NMOS and PMOS at scale 1
-BOOST_UNIT_UM = (4.0, 8.0)  # Gm2 and its replica, NMOS and PMOS at scale 1
+R2_LENGTHS_UM = (50.0, 72.0, 100.0)
+GATE_N_WIDTHS_UM = (16.0, 20.0, 24.0)  # L 1.4 um
+GATE_P_WIDTHS_UM = (12.0, 15.0, 18.0)  # L 0.28 um
+GM1_N_WIDTHS_UM = (7.5, 8.5)  # PMOS twice as wide
+HIGH_LIGHT_LOAD = (("in", HIGH_LIGHT_INPUT_F), ("rep", HIGH_LIGHT_INPUT_F),
+                   ("tm", HIGH_LIGHT_OUTPUT_F), ("td", HIGH_LIGHT_OUTPUT_F))
 
 
 @dataclass(frozen=True)
 class ChainCandidate:
     r2_l_um: float
-    gate_scale: float
-    boost_scale: float
+    gate_n_um: float
+    gate_p_um: float
+    gm1_n_um: float
 
 
 def _set_device(text, device, **values):
@@ -433,20 +445,31 @@ def _set_device(text, device, **values):
 
 
 def chain_ctle(ctle_text, candidate):
-    """The CTLE subcircuit with a candidate's R_2 length, feedback gate and Gm2 widths."""
+    """The CTLE subcircuit with a candidate's R_2 length, feedback gate and Gm1 widths."""
     c = candidate
     text = _set_device(ctle_text, "XR2", l=f"{c.r2_l_um:g}u")
-    text = _set_device(text, "XFN", w=f"{GATE_UNIT_UM[0] * c.gate_scale:g}u")
-    text = _set_device(text, "XFP", w=f"{GATE_UNIT_UM[1] * c.gate_scale:g}u")
-    for device, unit in (("XG2N", 0), ("XG2P", 1), ("XRN", 0), ("XRP", 1)):
-        text = _set_device(text, device, w=f"{BOOST_UNIT_UM[unit] * c.boost_scale:g}u")
+    for device, width in (("XFN", c.gate_n_um), ("XFP", c.gate_p_um), ("XG1N", c.gm1_n_um),
+                          ("XG1P", 2 * c.gm1_n_um)):
+        text = _set_device(text, device, w=f"{width:g}u")
     return text
 
 
-def chain_deck(netlist, corner, code):
+def with_high_light_load(core_text):
+    """rx_core with the estimated off-state load of the high-light parts on its TIA nodes."""
+    end = re.search(r"^\.ends\s+rx_core\b", core_text, re.M | re.I)
+    if not end:
+        raise SizingError("rx_core's schematic has no .ends rx_core")
+    lines = ["* HIGH-LIGHT LOAD ESTIMATE"]
+    lines += [f"XHL{k} {node} vss cparasitic c={farad * 1e15:g}f" for k, (node, farad) in enumerate(HIGH_LIGHT_LOAD)]
+    return core_text[:end.start()] + "\n".join(lines) + "\n" + core_text[end.start():]
+
+
+def chain_deck(netlist, process, point, code=CHAIN_CODE):
     from juniper_rx.trim import response_body
-    return (f"* chain candidate at {corner}, code {code}\n{ngspice.header(corner)}\n{netlist}\n"
-            f".options method=gear reltol=1e-4\n{response_body(code)}\n.end\n")
+    vdd, temp = point
+    header = ngspice.move(ngspice.header(process), vdd=vdd, temp=temp)
+    return (f"* chain candidate, {process} process at {vdd:g} V and {temp:g} C, code {code}\n{header}\n"
+            f"{netlist}\n.options method=gear reltol=1e-4\n{response_body(code)}\n.end\n")
 
 
 def chain_measure(work):
@@ -456,33 +479,35 @@ def chain_measure(work):
                 noise_a=r["noise_uarms"] * 1e-6)
 
 
-def chain_evaluate(candidate, corner, folder, netlist):
-    """Every code of one corner; the corner keeps the code nearest the target, as the trim does."""
-    runs = {}
-    for code in CHAIN_CODES:
-        work = Path(folder, f"r{candidate.r2_l_um:g}_g{candidate.gate_scale:g}_b{candidate.boost_scale:g}",
-                    f"{corner}_{code}")
-        ngspice.run(chain_deck(netlist, corner, code), work, "chain")
-        runs[code] = chain_measure(work)
-    code = min(runs, key=lambda k: (abs(runs[k]["zt_db"] - CHAIN_TARGET_DB), k))
-    return dict(asdict(candidate), corner=corner, code=code, zt_code4_db=runs[4]["zt_db"], **runs[code])
+def chain_evaluate(candidate, process, point, folder, netlist):
+    c = candidate
+    work = Path(folder, f"r{c.r2_l_um:g}_n{c.gate_n_um:g}_p{c.gate_p_um:g}_m{c.gm1_n_um:g}",
+                f"{process}_{point[0]:g}v_{point[1]:g}c")
+    ngspice.run(chain_deck(netlist, process, point), work, "chain")
+    return dict(asdict(candidate), process=process, vdd=point[0], temp=point[1], **chain_measure(work))
 
 
 def chain_summary(rows):
-    """Worst figures of each candidate that was run at every chain corner."""
+    """Drift over the box about the trim point within each process, and the worst of the rest."""
     table = {}
     for r in rows:
-        table.setdefault((r["r2_l_um"], r["gate_scale"], r["boost_scale"]), {})[r["corner"]] = r
+        key = (r["r2_l_um"], r["gate_n_um"], r["gate_p_um"], r["gm1_n_um"])
+        table.setdefault(key, {}).setdefault(r["process"], {})[(r["vdd"], r["temp"])] = r
     summary = []
-    for key, corners in table.items():
-        if set(corners) != set(CHAIN_CORNERS):
+    for key, processes in table.items():
+        if set(processes) != set(CHAIN_PROCESSES) or any(
+                set(points) != {TRIM_POINT, *BOX} for points in processes.values()):
             continue
-        rs = corners.values()
+        drift = {process: [points[p]["zt_db"] - points[TRIM_POINT]["zt_db"] for p in BOX]
+                 for process, points in processes.items()}
+        trim_point = [points[TRIM_POINT]["zt_db"] for points in processes.values()]
+        rs = [r for points in processes.values() for r in points.values()]
         summary.append(dict(
-            r2_l_um=key[0], gate_scale=key[1], boost_scale=key[2],
-            spread_db=max(r["zt_code4_db"] for r in rs) - min(r["zt_code4_db"] for r in rs),
-            trimmed=all(abs(r["zt_db"] - CHAIN_TARGET_DB) <= CHAIN_TOLERANCE_DB for r in rs),
-            codes=sorted(r["code"] for r in rs),
+            r2_l_um=key[0], gate_n_um=key[1], gate_p_um=key[2], gm1_n_um=key[3],
+            drift_db=max(abs(d) for ds in drift.values() for d in ds),
+            drift_low_db=min(d for ds in drift.values() for d in ds),
+            drift_high_db=max(d for ds in drift.values() for d in ds),
+            spread_db=max(trim_point) - min(trim_point),
             bandwidth_hz=min(r["bandwidth_hz"] for r in rs),
             noise_a=max(r["noise_a"] for r in rs),
             peaking_db=max(r["peaking_db"] for r in rs)))
@@ -494,40 +519,47 @@ def chain_merit(s):
 
 
 def chain_choose(summary):
-    """Best of bandwidth and noise against their aims, among candidates that trim within tolerance."""
-    eligible = [s for s in summary if s["trimmed"]]
+    """Best of bandwidth and noise against their aims, among candidates whose drift is in the aim."""
+    eligible = [s for s in summary if s["drift_db"] <= DRIFT_AIM_DB]
     if not eligible:
-        raise SizingError("no chain candidate trims every corner to within "
-                          f"{CHAIN_TOLERANCE_DB:g} dB of {CHAIN_TARGET_DB:g} dBOhm with codes "
-                          f"{CHAIN_CODES[0]} to {CHAIN_CODES[-1]}")
+        least = min((s["drift_db"] for s in summary), default=float("nan"))
+        raise SizingError(f"no chain candidate drifts {DRIFT_AIM_DB:g} dB or less over the box "
+                          f"at code {CHAIN_CODE}; the least drift is {least:.2f} dB")
     return max(eligible, key=lambda s: (round(chain_merit(s), 3), -s["peaking_db"]))
+
+
+def chain_netlist(files, frontend, candidate):
+    text = dict(files, ctle=chain_ctle(files["ctle"], candidate),
+                rx_core=with_high_light_load(files["rx_core"]))
+    return "".join(text[name] for name in files) + frontend
 
 
 def chain_main(args):
     from juniper_rx.receiver import CELLS, LEVELS, read
     files = {name: read(ngspice.ROOT / "spice" / f"{name}.spice") for name in CELLS + LEVELS}
     frontend = read(ngspice.ROOT / "benches" / "frontend.inc")
-    candidates = [ChainCandidate(r, g, b) for r in R2_LENGTHS_UM for g in GATE_SCALES for b in BOOST_SCALES]
+    candidates = [ChainCandidate(r, n, p, m) for r in R2_LENGTHS_UM for n in GATE_N_WIDTHS_UM
+                  for p in GATE_P_WIDTHS_UM for m in GM1_N_WIDTHS_UM]
+    jobs = [(c, process, point) for c in candidates for process in CHAIN_PROCESSES
+            for point in (TRIM_POINT, *BOX)]
 
     def job(item):
-        candidate, corner = item
-        text = dict(files, ctle=chain_ctle(files["ctle"], candidate))
-        netlist = "".join(text[name] for name in CELLS + LEVELS) + frontend
-        return chain_evaluate(candidate, corner, Path(args.out, "chain"), netlist)
+        candidate, process, point = item
+        return chain_evaluate(candidate, process, point, Path(args.out, "chain"),
+                              chain_netlist(files, frontend, candidate))
 
-    jobs = [(c, corner) for c in candidates for corner in CHAIN_CORNERS]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         rows = list(pool.map(job, jobs))
     summary = chain_summary(rows)
-    print(f"run: {CHAIN_RUN_NAME}")
-    print(f"{'R2 l/um':>8} {'gate':>5} {'boost':>5} {'spread/dB':>9} {'codes':>18} {'BW/GHz':>7} "
-          f"{'n/uA':>6} {'peak/dB':>7}")
+    print(f"run: {CHAIN_RUN_NAME}, code {CHAIN_CODE}, high-light load estimate present")
+    print(f"{'R2 l/um':>8} {'n/um':>5} {'p/um':>5} {'Gm1/um':>6} {'drift/dB':>15} {'spread/dB':>9} "
+          f"{'BW/GHz':>7} {'n/uA':>6} {'peak/dB':>7}")
     for s in summary:
-        print(f"{s['r2_l_um']:8g} {s['gate_scale']:5g} {s['boost_scale']:5g} {s['spread_db']:9.2f} "
-              f"{str(s['codes']):>18} {s['bandwidth_hz'] / 1e9:7.3f} {s['noise_a'] * 1e6:6.3f} "
-              f"{s['peaking_db']:7.2f}{'' if s['trimmed'] else '  untrimmed'}")
+        print(f"{s['r2_l_um']:8g} {s['gate_n_um']:5g} {s['gate_p_um']:5g} {s['gm1_n_um']:6g} "
+              f"{s['drift_low_db']:+7.2f}{s['drift_high_db']:+8.2f} {s['spread_db']:9.2f} "
+              f"{s['bandwidth_hz'] / 1e9:7.3f} {s['noise_a'] * 1e6:6.3f} {s['peaking_db']:7.2f}")
     chosen = chain_choose(summary)
-    for key in ("r2_l_um", "gate_scale", "boost_scale", "spread_db"):
+    for key in ("r2_l_um", "gate_n_um", "gate_p_um", "gm1_n_um", "drift_db", "spread_db"):
         print(f"chain_{key} = {chosen[key]:g}")
     print(f"chain_bandwidth_ghz = {chosen['bandwidth_hz'] / 1e9:.4f}")
     print(f"chain_noise_uarms = {chosen['noise_a'] * 1e6:.4f}")
@@ -545,7 +577,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--plot")
-    parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--workers", type=int, default=2, choices=range(1, 9))
     parser.add_argument("--chain", action="store_true", help="size the CTLE over the chain corners")
     args = parser.parse_args(argv)
     if args.chain:

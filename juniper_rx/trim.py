@@ -10,6 +10,9 @@ from juniper_rx.receiver import OP_CHECK, Setting, receiver
 
 CODES = range(8)
 
+# each binary leg's conductance over the fixed leg's, per unit of code below 7
+LEG_RATIO = 0.066
+
 
 def _code(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value not in CODES:
@@ -65,7 +68,7 @@ def zt_dbohm(step_v, delta_i):
     return float(20 * np.log10(step_v / delta_i))
 
 
-def predicted_db(zt_reset_db, code, reset_code=4, leg_ratio=1 / 7):
+def predicted_db(zt_reset_db, code, reset_code=4, leg_ratio=LEG_RATIO):
     """Transimpedance at a code scaled from the one measured at the reset code."""
     zt_reset_db = finite(zt_reset_db, "reset transimpedance")
     code = _code(code, "code")
@@ -80,7 +83,7 @@ def predicted_db(zt_reset_db, code, reset_code=4, leg_ratio=1 / 7):
     return float(zt_reset_db + 20 * np.log10(reset_conductance / conductance))
 
 
-def predict_code(zt_reset_db, target_db=60.0, reset_code=4, leg_ratio=1 / 7):
+def predict_code(zt_reset_db, target_db=60.0, reset_code=4, leg_ratio=LEG_RATIO):
     """Code whose predicted transimpedance is nearest the target."""
     target_db = finite(target_db, "target")
     predicted = {code: predicted_db(zt_reset_db, code, reset_code, leg_ratio) for code in CODES}
@@ -97,6 +100,25 @@ def best_code(measured, target_db=60.0):
     return min(sorted(distance), key=lambda code: distance[code])
 
 
+def procedure(step_db, reset_code=4, target_db=60.0, correction_db=0.0, leg_ratio=LEG_RATIO):
+    """Code picked from the DC steps: the reset code's, then the predicted code's and its neighbours'.
+
+    step_db(code) gives a code's step in dBOhm and is called once for each code the procedure needs.
+    Each step is corrected by correction_db, the difference between the 50 MHz value and the step.
+    """
+    correction_db = finite(correction_db, "correction")
+    measured = {}
+
+    def corrected(code):
+        if code not in measured:
+            measured[code] = finite(step_db(code), f"step at code {code}") + correction_db
+        return measured[code]
+
+    predicted = predict_code(corrected(_code(reset_code, "reset code")), target_db, reset_code, leg_ratio)
+    tried = {code: corrected(code) for code in (predicted - 1, predicted, predicted + 1) if code in CODES}
+    return dict(code=best_code(tried, target_db), predicted=predicted, corrected_db=dict(measured))
+
+
 # PRODUCTION PROCEDURE
 # 20, 40 and 20 uA with equal dwell after the loop is frozen at 20 uA
 FREEZE = 0.3e-6
@@ -105,6 +127,14 @@ DWELL = 1e-6
 LOW, HIGH = 20e-6, 40e-6
 REFERENCE = 50e6
 NOISE_FMAX = 5e9
+RESET_CODE = 4
+
+# TARGET
+# The 50 MHz transimpedance that the rows judge reads STEP_TO_AC_DB above the frozen DC step at tt,
+# so the procedure adds it to every step. TARGET_DB centres the code found at 1.2 V and 27 C in
+# the window that the gain then drifts over from 1.08 to 1.32 V and 0 to 85 C.
+STEP_TO_AC_DB = -0.07
+TARGET_DB = 60.2
 
 
 def edges(dwell):
@@ -202,20 +232,20 @@ def main(argv=None):
         steps = dict(zip(CODES, pool.map(lambda code: measure_step(setting, code, dwell), CODES)))
 
     # procedure: reset code, prediction from the leg ratios, then the prediction and its neighbours
-    reset = 4
-    zt_reset = zt_dbohm(steps[reset]["step_v"], HIGH - LOW)
-    predicted = predict_code(zt_reset)
-    tried = {code: zt_dbohm(steps[code]["step_v"], HIGH - LOW)
-             for code in (predicted - 1, predicted, predicted + 1) if code in CODES}
-    chosen = best_code(tried)
-    print(f"# reset code {reset}: {zt_reset:.3f} dBOhm; predicted code {predicted}; chosen code {chosen}")
+    raw = {code: zt_dbohm(steps[code]["step_v"], HIGH - LOW) for code in CODES}
+    picked = procedure(raw.__getitem__, RESET_CODE, TARGET_DB, STEP_TO_AC_DB)
+    chosen = picked["code"]
+    print(f"# reset code {RESET_CODE}: step {raw[RESET_CODE]:.3f} dBOhm; predicted code {picked['predicted']}; "
+          f"chosen code {chosen}")
     for code in CODES:
-        print(f"step_dbohm = {zt_dbohm(steps[code]['step_v'], HIGH - LOW):.4f}")
+        print(f"step_dbohm = {raw[code]:.4f}")
     print(f"droop_mv_per_us = {steps[chosen]['droop_v_per_s'] * 1e-3:.4g}")
     print(f"trim_code = {chosen}")
 
     with ThreadPoolExecutor(2) as pool:
-        untrimmed, trimmed = pool.map(lambda code: measure_response(setting, code), (reset, chosen))
+        untrimmed, trimmed = pool.map(lambda code: measure_response(setting, code), (RESET_CODE, chosen))
+    print(f"step_trimmed_dbohm = {raw[chosen]:.4f}")
+    print(f"step_to_ac_db = {trimmed['zt_dbohm'] - raw[chosen]:.4f}")
     print(f"zt_untrimmed_dbohm = {untrimmed['zt_dbohm']:.4f}")
     print(f"zt_dbohm = {trimmed['zt_dbohm']:.4f}")
     print(f"bw_ghz = {trimmed['bw_ghz']:.4f}")

@@ -1,9 +1,9 @@
 .subckt ctle in out vdd vss
 
 * TAS, LOW-FREQUENCY PATH
-* L 0.5 um keeps Gm1 in strong inversion at slow_cold, as the TIS feedback gate is
-XG1N sum in vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XG1P sum in vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+* L 0.5 um keeps Gm1 in strong inversion at slow_cold
+XG1N sum in vss vss sg13_lv_nmos w=8.5u l=0.5u ng=2 as=2.89p ad=1.62p ps=18.4u pd=9.26u
+XG1P sum in vdd vdd sg13_lv_pmos w=17u l=0.5u ng=2 as=5.78p ad=3.23p ps=35.4u pd=17.8u
 
 * TAS, HIGH-PASS PATH
 * R_hp C_hp near 120 ps with the replica's 1/gm puts the boost near 1 GHz, where the TIA rolls off
@@ -25,11 +25,11 @@ XTN out sum vss vss sg13_lv_nmos w=48u l=0.2u ng=8 as=10.9p ad=9.12p ps=63.6u pd
 XTP out sum vdd vdd sg13_lv_pmos w=144u l=0.4u ng=16 as=30.1p ad=27.4p ps=169u pd=150u
 
 * TIS FEEDBACK
-* R_2 is an rppd of 1.8 kOhm in parallel with a transmission gate of Gm1's length. The gate's
-* conductance follows supply, temperature and process as Gm1 does, so the gain Gm1 R_2 becomes
-* largely a ratio of like devices; the rppd share sets how much of the corner spread is left.
-* The run 'chain corner grid' (make chain) chose the rppd length, the gate width and Gm2.
-XR2 sum out vss rppd w=2u l=14u
-XFN sum vdd out vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u ; gate on vdd
-XFP sum vss out vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; gate on vss
+* R_2 is an rppd in parallel with two gates that hold Gm1 R_2 over supply and temperature. The long
+* NMOS has a low V_T and follows mobility, like Gm1; the short PMOS sits near its threshold, so it
+* opens with supply and temperature faster than Gm1 gains. Their shares were set by the run
+* 'chain box grid' (make chain) for the least drift over 1.08 to 1.32 V and 0 to 85 C at each process.
+XR2 sum out vss rppd w=2u l=72u
+XFN sum vdd out vss sg13_lv_nmos w=20u l=1.4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; gate on vdd
+XFP sum vss out vdd sg13_lv_pmos w=15u l=0.28u ng=2 as=5.1p ad=2.85p ps=31.4u pd=15.8u ; gate on vss
 .ends ctle

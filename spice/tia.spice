@@ -9,12 +9,13 @@ XMN out in vss vss sg13_lv_nmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43
 XMP out in vdd vdd sg13_lv_pmos w=120u l=0.2u ng=16 as=25.1p ad=22.8p ps=143u pd=128u
 
 * FEEDBACK
-* fixed leg R_0 2.24 kOhm, alone at code 7; the CTLE's gain centres the locked and crossed corners on codes 2 to 5
-XR0 in out vss rppd w=2u l=17.2u
-* binary legs of 7, 3.5 and 1.75 times R_0 with the gate R_on at tt, each on while its bit is low
-XR1 in f0 vss rppd w=1u l=50.4u
-XR2 in f1 vss rppd w=1u l=25.2u
-XR3 in f2 vss rppd w=1u l=12.6u
+* fixed leg R_0 1.89 kOhm, alone at code 7; code 4 centres the processes at the test point
+XR0 in out vss rppd w=2u l=14.3u
+* binary legs of 15.2, 7.6 and 3.8 times R_0 with the gate R_on at tt, each on while its bit is low: steps
+* of 0.5 to 0.6 dB from code 1 to 6, so a part lands within 0.3 dB of the target at test
+XR1 in f0 vss rppd w=1u l=100u
+XR2 in f1 vss rppd w=1u l=49.9u
+XR3 in f2 vss rppd w=1u l=24.9u
 
 * TRIM GATES
 * L 0.5 um for overdrive at slow_cold; gates sit at the output end to keep their channel off the input

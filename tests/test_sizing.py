@@ -218,9 +218,11 @@ def test_measure_missing_or_garbled_input_fails(tmp_path, broken):
         sizing.measure(Candidate(30, 90, 0.2, 1250), "tt", tmp_path, figures)
 
 
-# CHAIN OVER CORNERS
+# CHAIN OVER THE BOX
 
 CTLE = """.subckt ctle in out vdd vss
+XG1N sum in vss vss sg13_lv_nmos w=6u l=0.5u ng=2
+XG1P sum in vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 XG2N sum hp vss vss sg13_lv_nmos w=4u l=0.3u ng=2
 XG2P sum hp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 XRN rep rep vss vss sg13_lv_nmos w=4u l=0.3u ng=2
@@ -233,63 +235,79 @@ XFP sum vss out vdd sg13_lv_pmos w=8u l=0.5u
 
 
 def test_chain_ctle_sets_each_size():
-    text = sizing.chain_ctle(CTLE, sizing.ChainCandidate(14.0, 1.25, 0.5))
+    text = sizing.chain_ctle(CTLE, sizing.ChainCandidate(14.0, 6.0, 12.0, 9.0))
     assert "XR2 sum out vss rppd w=2u l=14u" in text
-    assert "XFN sum vdd out vss sg13_lv_nmos w=5u l=0.5u ; gate on vdd" in text
-    assert "XFP sum vss out vdd sg13_lv_pmos w=10u l=0.5u" in text
-    assert "XG2N sum hp vss vss sg13_lv_nmos w=2u l=0.3u" in text
-    assert "XRP rep rep vdd vdd sg13_lv_pmos w=4u l=0.3u" in text
+    assert "XG1N sum in vss vss sg13_lv_nmos w=9u l=0.5u ng=2" in text
+    assert "XG1P sum in vdd vdd sg13_lv_pmos w=18u l=0.5u ng=2" in text
+    assert "XFN sum vdd out vss sg13_lv_nmos w=6u l=0.5u ; gate on vdd" in text
+    assert "XFP sum vss out vdd sg13_lv_pmos w=12u l=0.5u" in text
+    assert "XG2N sum hp vss vss sg13_lv_nmos w=4u l=0.3u ng=2" in text
 
 
 def test_chain_ctle_without_a_device_fails():
     with pytest.raises(SizingError):
-        sizing.chain_ctle(CTLE.replace("XFP", "XFQ"), sizing.ChainCandidate(12.0, 1.0, 1.0))
+        sizing.chain_ctle(CTLE.replace("XFP", "XFQ"), sizing.ChainCandidate(12.0, 1.0, 1.0, 1.0))
 
 
-def chain_rows(r2, gate, boost, bandwidth, noise, zt_code4=60.0, zt=60.1, peaking=1.0, skip=()):
+def test_high_light_load_sits_on_each_tia_node():
+    core = ".subckt rx_core in rep vdd vss\nXTM in tm vdd vss tia\n.ends rx_core\n"
+    text = sizing.with_high_light_load(core)
+    assert text.index("XHL") < text.index(".ends rx_core")
+    for node, farad in sizing.HIGH_LIGHT_LOAD:
+        assert f" {node} vss cparasitic c={farad * 1e15:g}f" in text
+    with pytest.raises(SizingError):
+        sizing.with_high_light_load(core.replace(".ends rx_core", ".ends"))
+
+
+def chain_rows(candidate, drift, bandwidth=1.0e9, noise=0.5e-6, peaking=1.0, skip=()):
+    """Rows of one candidate: the trim point at 60 dBOhm and the box points moved by drift."""
     rows = []
-    for k, corner in enumerate(sizing.CHAIN_CORNERS):
-        if corner in skip:
-            continue
-        rows.append(dict(r2_l_um=r2, gate_scale=gate, boost_scale=boost, corner=corner, code=3,
-                         zt_code4_db=zt_code4 + 0.2 * k, zt_db=zt, peaking_db=peaking,
-                         bandwidth_hz=bandwidth + 0.1e9 * k, noise_a=noise - 0.01e-6 * k))
+    for k, process in enumerate(sizing.CHAIN_PROCESSES):
+        for j, point in enumerate((sizing.TRIM_POINT, *sizing.BOX)):
+            if (process, point) in skip:
+                continue
+            zt = 60.0 + 0.5 * k + (drift[j - 1] if j else 0.0)
+            rows.append(dict(r2_l_um=candidate[0], gate_n_um=candidate[1], gate_p_um=candidate[2],
+                             gm1_n_um=candidate[3], process=process, vdd=point[0], temp=point[1],
+                             zt_db=zt, bandwidth_hz=bandwidth + 0.1e9 * j, noise_a=noise - 0.01e-6 * j,
+                             peaking_db=peaking))
     return rows
 
 
-def test_chain_summary_takes_worst_corner():
-    summary = sizing.chain_summary(chain_rows(12.0, 1.0, 1.0, 1.0e9, 0.55e-6))
+def test_chain_summary_known_answer():
+    summary = sizing.chain_summary(chain_rows((12.0, 1.0, 1.0, 1.0), (0.1, -0.3, 0.2, 0.0)))
     assert len(summary) == 1
     s = summary[0]
+    assert s["drift_db"] == pytest.approx(0.3)
+    assert s["drift_low_db"] == pytest.approx(-0.3)
+    assert s["drift_high_db"] == pytest.approx(0.2)
+    assert s["spread_db"] == pytest.approx(0.5 * (len(sizing.CHAIN_PROCESSES) - 1))
     assert s["bandwidth_hz"] == pytest.approx(1.0e9)
-    assert s["noise_a"] == pytest.approx(0.55e-6)
-    assert s["spread_db"] == pytest.approx(0.2 * (len(sizing.CHAIN_CORNERS) - 1))
-    assert s["trimmed"]
+    assert s["noise_a"] == pytest.approx(0.5e-6)
 
 
-def test_chain_summary_drops_a_candidate_missing_a_corner():
-    rows = chain_rows(12.0, 1.0, 1.0, 1.0e9, 0.55e-6, skip=("slow_hot",))
+def test_chain_summary_drops_a_candidate_missing_a_point():
+    rows = chain_rows((12.0, 1.0, 1.0, 1.0), (0.1, -0.3, 0.2, 0.0), skip=(("fast_hot", sizing.BOX[1]),))
     assert sizing.chain_summary(rows) == []
 
 
 @pytest.mark.parametrize("flip", [False, True])
 def test_chain_choose_balances_bandwidth_and_noise(flip):
     # A has the widest bandwidth but misses the noise aim by more than B misses either
-    a = chain_rows(10.0, 1.0, 1.25, 1.3e9, 0.65e-6)
-    b = chain_rows(12.0, 1.0, 1.0, 1.05e9, 0.52e-6)
+    a = chain_rows((10.0, 1.0, 1.0, 1.25), (0.1, -0.2, 0.1, 0.0), bandwidth=1.3e9, noise=0.65e-6)
+    b = chain_rows((12.0, 1.0, 1.0, 1.0), (0.1, -0.2, 0.1, 0.0), bandwidth=1.05e9, noise=0.52e-6)
     rows = b + a if flip else a + b
-    chosen = sizing.chain_choose(sizing.chain_summary(rows))
-    assert chosen["r2_l_um"] == 12.0
+    assert sizing.chain_choose(sizing.chain_summary(rows))["r2_l_um"] == 12.0
 
 
 @pytest.mark.parametrize("flip", [False, True])
-def test_chain_choose_skips_an_untrimmed_candidate(flip):
-    best = chain_rows(10.0, 1.0, 1.0, 1.3e9, 0.4e-6, zt=60.8)
-    fair = chain_rows(14.0, 1.0, 1.0, 1.0e9, 0.55e-6)
+def test_chain_choose_skips_a_drifting_candidate(flip):
+    best = chain_rows((10.0, 1.0, 1.0, 1.0), (0.1, -0.6, 0.1, 0.0), bandwidth=1.3e9, noise=0.4e-6)
+    fair = chain_rows((14.0, 1.0, 1.0, 1.0), (0.1, -0.3, 0.1, 0.0))
     rows = fair + best if flip else best + fair
     assert sizing.chain_choose(sizing.chain_summary(rows))["r2_l_um"] == 14.0
 
 
-def test_chain_choose_with_nothing_trimmed_fails():
+def test_chain_choose_with_everything_drifting_fails():
     with pytest.raises(SizingError):
-        sizing.chain_choose(sizing.chain_summary(chain_rows(10.0, 1.0, 1.0, 1.3e9, 0.4e-6, zt=61.0)))
+        sizing.chain_choose(sizing.chain_summary(chain_rows((10.0, 1.0, 1.0, 1.0), (0.5, -0.6, 0.1, 0.0))))

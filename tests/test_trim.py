@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from juniper_rx.trim import best_code, predict_code, predicted_db, step, zt_dbohm
+from juniper_rx.trim import best_code, predict_code, predicted_db, procedure, step, zt_dbohm
 
 EDGES = (100e-9, 300e-9, 500e-9)
 DWELL = 200e-9
@@ -69,16 +69,21 @@ def test_zt_dbohm_rejects(step_v, delta_i):
 
 
 def test_prediction_scales_with_conductance():
-    # code 7 keeps the fixed leg only: G is 7/10 of the reset code's, so 20 log10(10/7) higher
-    assert predicted_db(60.0, 7) == pytest.approx(60.0 + 20 * np.log10(10 / 7), abs=1e-9)
-    assert predicted_db(60.0, 0) == pytest.approx(60.0 + 20 * np.log10(10 / 14), abs=1e-9)
-    assert predicted_db(60.0, 4) == pytest.approx(60.0, abs=1e-12)
+    # legs of 7 R_0: code 7 keeps the fixed leg only, G is 7/10 of the reset code's, 20 log10(10/7) higher
+    assert predicted_db(60.0, 7, leg_ratio=1 / 7) == pytest.approx(60.0 + 20 * np.log10(10 / 7), abs=1e-9)
+    assert predicted_db(60.0, 0, leg_ratio=1 / 7) == pytest.approx(60.0 + 20 * np.log10(10 / 14), abs=1e-9)
+    assert predicted_db(60.0, 4, leg_ratio=1 / 7) == pytest.approx(60.0, abs=1e-12)
+
+
+def test_prediction_with_the_drawn_legs():
+    # conductance 1 + 0.066 (7 - code): 1.198 at code 4 against 1.066 at code 6
+    assert predicted_db(60.0, 6, leg_ratio=0.066) == pytest.approx(60.0 + 20 * np.log10(1.198 / 1.066), abs=1e-9)
 
 
 def test_predict_code_moves_the_right_way():
     assert predict_code(60.0) == 4
-    assert predict_code(58.5) == 6         # low transimpedance needs fewer legs
-    assert predict_code(61.5) == 2
+    assert predict_code(59.0) == 6         # low transimpedance needs fewer legs
+    assert predict_code(61.0) == 2
     assert predict_code(50.0) == 7
     assert predict_code(70.0) == 0
 
@@ -106,3 +111,47 @@ def test_best_code_ties_go_low():
 def test_best_code_rejects(measured):
     with pytest.raises(ValueError):
         best_code(measured)
+
+
+# PROCEDURE
+
+def steps_of(zt_by_code, calls):
+    def step_db(code):
+        calls.append(code)
+        return zt_by_code[code]
+    return step_db
+
+
+def test_procedure_known_answer_steps_only_the_codes_it_needs():
+    # 0.6 dB a code, 60.3 dBOhm at code 4 less 0.5: code 4 reads 59.8 and code 5 60.4
+    zt = {code: 60.3 + 0.6 * (code - 4) for code in range(8)}
+    calls = []
+    picked = procedure(steps_of(zt, calls), correction_db=-0.5, leg_ratio=0.075)
+    assert picked["code"] == 4
+    assert picked["corrected_db"][5] == pytest.approx(60.4)
+    assert sorted(calls) == [3, 4, 5]
+
+
+def test_procedure_correction_sign_moves_the_code():
+    zt = {code: 60.0 + 0.6 * (code - 4) for code in range(8)}
+    assert procedure(steps_of(zt, []), correction_db=0.6, leg_ratio=0.075)["code"] == 3
+    assert procedure(steps_of(zt, []), correction_db=-0.6, leg_ratio=0.075)["code"] == 5
+
+
+@pytest.mark.parametrize("zt, code", [({2: 59.9, 3: 60.3, 4: 60.6}, 2), ({2: 60.3, 3: 59.9, 4: 60.6}, 3)])
+def test_procedure_keeps_the_best_of_the_neighbours_in_both_orders(zt, code):
+    full = {k: zt.get(k, 70.0) for k in range(8)}
+    assert procedure(steps_of(full, []), leg_ratio=0.075)["code"] == code
+
+
+@pytest.mark.parametrize("bad", [np.nan, "x", None])
+def test_procedure_rejects_a_garbled_step(bad):
+    zt = {code: 60.0 for code in range(8)}
+    zt[4] = bad
+    with pytest.raises(ValueError):
+        procedure(steps_of(zt, []))
+
+
+def test_procedure_rejects_a_missing_step():
+    with pytest.raises(KeyError):
+        procedure(steps_of({3: 60.0}, []))
