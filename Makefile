@@ -21,9 +21,10 @@ tables:
 sizing:
 	$(PYTHON) -m juniper_rx.sizing --out build/sizing --plot doc/sizing_snr.png
 
-# long sweep of the CTLE over the chain corners; its result is recorded in doc/datasheet.rst
+# the CTLE's feedback gates and Gm1 over the supply and temperature box at each process, about 3
+# minutes at 6 simulations at a time; its result is recorded in doc/datasheet.rst
 chain:
-	$(PYTHON) -m juniper_rx.sizing --chain --out build/sizing
+	$(PYTHON) -m juniper_rx.sizing --chain --out build/sizing --workers 6
 
 # behavioural model, compiled from source
 model: build/model/juniper_rx.osdi

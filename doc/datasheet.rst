@@ -200,11 +200,15 @@ at each locked corner, and on the nominal die).
 Trim
 ----
 
-R_F is a fixed 2.24 kOhm rppd leg with binary legs of 7, 3.5 and 1.75 times its value in parallel
-(gate included, at tt), each on while its bit is low. The production procedure (``python3 -m juniper_rx.trim``) closes the
-loop at 20 uA, freezes it, applies 20, 40 and 20 uA for 1 us each, predicts the code from the step
-at code 4 and the leg ratios, measures the prediction and its neighbours and keeps the best. The
-step it sees at each code, in dBOhm:
+R_F is a fixed 1.89 kOhm rppd leg with binary legs of 15.2, 7.6 and 3.8 times its value in parallel
+(gate included, at tt), each on while its bit is low, so each code below 7 adds 0.066 of the fixed
+leg's conductance. The production procedure (``python3 -m juniper_rx.trim``) closes the loop at
+20 uA, freezes it, applies 20, 40 and 20 uA for 1 us each, and reads the step at code 4. It adds
+-0.07 dB to every step, the difference between the 50 MHz transimpedance and the step at tt,
+predicts the code from the leg ratio, measures the prediction and its neighbours and keeps the one
+nearest 60.2 dBOhm. The target sits 0.2 dB high because the gain drifts down by up to 0.4 dB from
+1.2 V and 27 C over the supply and temperature range (Field use). The step it sees at each code, in
+dBOhm, from the trim bench of the CI run (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -221,137 +225,132 @@ step it sees at each code, in dBOhm:
      - Chosen
      - At 50 MHz
    * - tt
-     - 57.31
-     - 58.03
-     - 58.81
-     - 59.66
-     - 60.57
-     - 61.60
-     - 62.77
-     - 64.09
-     - 3
-     - 59.70
+     - 58.36
+     - 58.80
+     - 59.27
+     - 59.75
+     - 60.26
+     - 60.80
+     - 61.38
+     - 61.99
+     - 4
+     - 60.19
    * - slow_cold
-     - 58.12
-     - 58.84
-     - 59.66
-     - 60.50
-     - 61.44
-     - 62.44
-     - 63.60
-     - 64.82
+     - 59.08
+     - 59.53
+     - 60.02
+     - 60.52
+     - 61.05
+     - 61.60
+     - 62.20
+     - 62.81
      - 2
-     - 60.10
+     - 60.34
    * - fast_hot
-     - 55.87
-     - 56.58
-     - 57.33
-     - 58.16
-     - 59.03
-     - 60.04
-     - 61.16
-     - 62.45
-     - 5
-     - 59.85
-   * - slow_cold at 85 C
-     - 56.71
-     - 57.40
-     - 58.17
-     - 58.97
-     - 59.84
-     - 60.79
-     - 61.87
-     - 63.04
-     - 4
-     - 60.03
-   * - fast_hot at 0 C
-     - 56.76
-     - 57.49
-     - 58.28
-     - 59.14
-     - 60.04
-     - 61.10
-     - 62.29
-     - 63.66
-     - 4
-     - 59.97
-   * - fast_hot at 1.08 V
-     - 55.04
-     - 55.74
-     - 56.49
-     - 57.30
-     - 58.16
-     - 59.14
-     - 60.24
-     - 61.47
-     - 6
+     - 57.20
+     - 57.62
+     - 58.08
+     - 58.55
+     - 59.04
+     - 59.57
      - 60.13
+     - 60.72
+     - 6
+     - 59.84
+   * - slow_cold at 85 C
+     - 59.04
+     - 59.47
+     - 59.93
+     - 60.40
+     - 60.90
+     - 61.42
+     - 61.98
+     - 62.55
+     - 3
+     - 60.45
+   * - fast_hot at 0 C
+     - 57.23
+     - 57.67
+     - 58.13
+     - 58.62
+     - 59.13
+     - 59.67
+     - 60.25
+     - 60.87
+     - 6
+     - 60.07
+   * - fast_hot at 1.08 V
+     - 57.09
+     - 57.52
+     - 57.97
+     - 58.44
+     - 58.94
+     - 59.46
+     - 60.01
+     - 60.60
+     - 6
+     - 59.80
 
 The step is the frozen-loop DC transimpedance, and the last column the 50 MHz transimpedance at the
-chosen code. The steps rise monotonically by 0.69 to 1.32 dB. Every locked corner and the three
-crossed ones (slow_cold at 85 C is ss, 1.08 V, 85 C; fast_hot at 0 C is ff, 1.32 V, 0 C; fast_hot at
-1.08 V is ff, 1.08 V, 85 C) trim to a code from 2 to 6, leaving codes 0, 1 and 7 spare. The
-hold node drooped by 0.09 mV/us at fast_hot during the procedure. The spread at code 4 is 3.9 dB
-over these six corners, against 6.3 dB for the first cut.
+chosen code. The steps rise monotonically by 0.42 to 0.62 dB, and by 0.45 to 0.60 dB from code 1 to
+6, so a part lands within 0.3 dB of the target. Every locked corner and the three crossed ones
+(slow_cold at 85 C is ss, 1.08 V, 85 C; fast_hot at 0 C is ff, 1.32 V, 0 C; fast_hot at 1.08 V is
+ff, 1.08 V, 85 C) trim to a code from 2 to 6, leaving codes 0, 1 and 7 spare. The hold node
+drooped by 0.09 mV/us at fast_hot during the procedure. The spread at code 4 is 2.7 dB over these
+six corners, against 3.9 dB before the CTLE held its gain and 6.3 dB for the first cut.
 
 In the link chip the procedure runs through rx_ctrl: a write with dcoc_en 0 and the present code
 freezes the loop, writes with dcoc_en 0 step through the codes while the light is stepped, and a
-write of the chosen code with dcoc_en 1 closes the loop again.
+write of the chosen code with dcoc_en 1 closes the loop again. rx_ctrl resets to code 4 and the
+macro stores nothing, so the link chip must store the code found at test and write it, with dcoc_en
+1, after every reset. At code 4 a slow part reads up to 61.4 dBOhm.
 
-Model
------
+Field use
+---------
 
-model/juniper_rx.va is a behavioural model of the whole receiver in Verilog-A, for system simulation
-of the link. ``make model`` compiles it with OpenVAF to build/model/juniper_rx.osdi. Its equations
-are:
+A part is trimmed once, at production test at 1.2 V and 27 C, and keeps that code from 1.08 to
+1.32 V and 0 to 85 C. The CTLE's gain Gm1 R_2 holds over that box because R_2 is an rppd beside a
+long NMOS gate (20 um at L 1.4 um, low V_T, following mobility as Gm1 does) and a short PMOS gate
+(15 um at L 0.28 um, near its threshold, opening with supply and temperature). The field bench
+(``python3 -m juniper_rx.field``) runs the procedure at 1.2 V and 27 C on each locked corner's
+process and passives and holds the code at the four corners of the box. From the CI run
+(extracted core):
 
-- the TIA, Zt(s) = rt_k / (1 + s/(q_k w0_k) + s^2/w0_k^2) at trim code k, acting on the photocurrent
-  less the sink current; the photodiode, bond wire and pad of the front end above are inside its
-  poles, so the in pin takes the photocurrent itself;
-- the CTLE, ctle_gain (1 + s/w_z) / ((1 + s/w_p) (1 + s/(ctle_q2 w_2) + s^2/w_2^2)), the boost's
-  zero and pole and the TIS stage's pole pair;
-- the follower, buf_gain / (1 + s/(buf_q w_f) + s^2/w_f^2), its input RC and source follower;
-- the offset loop, the op-amp integrator int_a0 / (1 + s int_a0/w_u) on out_p - out_n, the
-  low-pass 1 / (1 + s/w_lpf) to the sink gate, and the sink, gm_sink, at the TIA input; dcoc_en low
-  holds both states;
-- supply coupling, psr_p and psr_n from vdd to each output, fitted at 100 MHz;
-- pins t0 to t2 and dcoc_en switch smoothly about half the supply, so a code change is continuous.
+.. list-table::
+   :header-rows: 1
 
-The model bench (``python3 -m juniper_rx.model``, the model bench in CI) fits every parameter at
-each corner. It simulates the whole receiver on the extracted core at every code, takes each block's
-response in place as the ratio of the voltages at its ports, so each block carries its real load, and
-fits them from 20 MHz to one and a half times the receiver's bandwidth at that code. The operating
-points at 20 and 100 uA give the levels and gm_sink, and an AC from vdd gives the supply coupling.
-It then runs the model against the transistors at every code (the largest bandwidth error at each
-corner is in the table below, and in the electrical characteristics), and a PRBS-15 eye of the
-model at 1.25 Gb/s with the loop on. Each corner's fitted card is left in the run folder
-(build/signoff/juniper_rx/spec/model/CORNER/juniper_rx.model after ``signoff run``), and the
-model's defaults are the tt fit.
+   * - Process
+     - Code
+     - Step, 50 MHz, difference (dBOhm, dB)
+     - Transimpedance over the box (dBOhm)
+     - Least bandwidth (GHz)
+     - Greatest noise (uArms)
+   * - tt
+     - 4
+     - 60.26, 60.19, -0.07
+     - 59.87 to 60.21
+     - 1.184
+     - 0.521
+   * - ss, wcs passives
+     - 2
+     - 60.31, 60.36, +0.04
+     - 59.97 to 60.34
+     - 0.935
+     - 0.512
+   * - ff, bcs passives
+     - 6
+     - 60.28, 60.11, -0.17
+     - 59.80 to 60.17
+     - 1.358
+     - 0.525
 
-.. include:: model_parameters.rst
-
-The model against the extracted core at code 4, drawn by the plot step of ``make plots`` from the
-CI run's model bench at the three corners, with the offset loop's high-pass below 1 MHz:
-
-.. image:: model_response.png
-
-To use it in ngspice, load the compiled model with ``pre_osdi build/model/juniper_rx.osdi`` in a
-.control block (or an ``osdi`` line in .spiceinit), give the card of the corner wanted, and place
-it with an N element::
-
-    .model jrx juniper_rx_model rt4=1483.24 ...
-    Nrx in out_p out_n t0 t1 t2 dcoc_en vdd vss jrx
-
-The model is linear about its operating point at 20 uA. It leaves out noise, mismatch and its
-offset, the sink's limits at 0 and 120 uA, the rails and the supply's effect on the gain, and it
-gives the supply coupling as one gain fitted at 100 MHz.
-
-Supply power
-------------
-
-7.53 mW at tt, 2.27 mW at slow_cold and 17.7 mW at fast_hot, averaged over the eye bench's PRBS-7
-record. The self-biased inverters carry most of it, which is why it follows the corner so strongly.
-The specification limits power at the typical corner only.
+The lowest gain of each process is at 1.08 V and 85 C and the highest at 1.08 V and 0 C. Over
+the box at code 4 the chain moves -0.32 to +0.04 dB at tt, -0.42 to +0.08 dB at ss and -0.27 to
++0.05 dB at ff about its value at 1.2 V and 27 C; the CTLE's share moves +0.10 to -0.24, +0.14 to
+-0.33 and +0.09 to -0.24 dB, the TIA's 0 to +0.1 dB and the follower's +0.1 to -0.17 dB
+(``make chain`` and a scratch run of its deck that reads each block's output, schematic). Before,
+the CTLE's share moved -1.9 to -2.6 dB from (1.32 V, 0 C) to (1.08 V, 85 C) and a held part read
+58.20 dBOhm at tt, 1.08 V, 85 C.
 
 Sizing
 ------
@@ -363,22 +362,28 @@ slow_cold, fast_hot, slow_hot and fast_low_hot around the best point. It chose L
 Wn 30.5 um and R_F 1.25 kOhm; SNR 27.1 at tt, 30.3 at slow_cold, 22.7 at fast_hot, 27.0 at slow_hot
 and 22.0 at fast_low_hot on that pair (schematic), with a pair bandwidth of 1.30 GHz at slow_cold
 and 1.36 GHz at slow_hot. The receiver uses Wn 40 um and R_F of about 1.55 kOhm at code 4 because
-the CTLE's input loads the TIA more than the sizing deck's stand-in (doc/failures.rst).
+the CTLE's input loads the TIA more than the sizing deck's stand-in (doc/failures.rst). The sizing
+deck now carries the high-light parts' estimated load as well (80 fF on each input, 30 fF on each
+TIA output); the figures above are from the run before it was added, which has not been repeated.
 
 .. image:: sizing_snr.png
 
-The CTLE's feedback and boost come from ``make chain`` (run 'chain corner grid'), which sweeps the
-rppd share of R_2, the width of the feedback gate and the width of Gm2 over tt, slow_cold, fast_hot,
-slow_hot, fast_cold and fast_low_hot on the whole receiver, trims every corner to the code nearest
-60 dBOhm and keeps the candidate with the best of bandwidth against 1.1 GHz and noise against
-0.5 uArms among those that trim within 0.5 dB. It chose an rppd of 14 um (1.8 kOhm), a gate of
-5 and 10 um and Gm2 as drawn, with 0.99 GHz, 0.55 uArms and 3.9 dB of untrimmed spread on the
-schematic.
+The CTLE's feedback gates and Gm1 come from ``make chain`` (run 'chain box grid'), which runs the
+whole receiver at code 4 at 1.2 V and 27 C and at the four corners of the supply and temperature
+box on each locked corner's process, with the high-light parts' estimated off-state load (80 fF on
+each TIA input, 30 fF on each TIA output). Its objective is the drift within each process, which
+the trim cannot remove; the spread between processes is the trim's. It sweeps the rppd of R_2 (50,
+72 and 100 um), the NMOS gate (16, 20 and 24 um), the PMOS gate (12, 15 and 18 um) and Gm1 (7.5 and
+8.5 um) about the sizes that a search over each device's width and length found
+(doc/failures.rst). The drawn sizes (72, 20, 15 and 8.5 um) drift -0.42 to +0.08 dB with 0.855 GHz
+and 0.554 uArms at code 4 on the worst point. The run's own pick (a PMOS gate of 18 um and Gm1 of
+7.5 um, -0.37 to +0.06 dB, 0.882 GHz) has 1.7 dB less gain, which R_F would have to make up at the
+cost of the TIA's bandwidth, so the drawn sizes were kept.
 
 Layout
 ------
 
-rx_core is drawn by ``make layout`` (layout/core.py) from the kit's PCells, 172.5 by 95 um. Its DRC
+rx_core is drawn by ``make layout`` (layout/core.py) from the kit's PCells, 194.1 by 98.7 um. Its DRC
 is clean, it matches its schematic in LVS, and its extracted capacitance is 517 fF of wiring in
 all (``signoff run signoff/rx_core.toml`` in CI). The TIA pair's PMOS and NMOS are both interleaved
 ABBA about the axis with a dummy finger at each end. The rails are sized to the kit's

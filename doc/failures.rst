@@ -390,6 +390,11 @@ R_F fault drawn in the layout alone
   (63.3 dBOhm at code 0 at tt in ``signoff sim ... trim`` on a patched copy; 61.04 to 66.45 dBOhm
   over the corners in the faults check of ``signoff run``). rf_leg_drawn_long keeps the layout-only slip and is caught by lvs in
   signoff/rx_core.toml.
+- Later: with the finer trim legs the tenfold leg made one step deck at fast_hot stop on a singular
+  matrix, which voids the run instead of failing the row, so signoff counted the fault as not
+  caught. The fault is now rf_leg_transposed, R_0 entered as 41.3 um for 14.3 um, which fails the
+  row at tt (64.01 dBOhm) and fast_hot (62.20 dBOhm) with every deck running (``signoff sim ...
+  trim`` on a patched copy).
 
 Layout builds side by side
 --------------------------
@@ -527,3 +532,82 @@ Metal1 of the device cells
 - Fix: none yet. It needs straps on a second metal over each finger, or more and narrower
   fingers, which is device-level work still to do.
 
+
+CTLE gain over supply and temperature
+-------------------------------------
+
+- Failed: trimmed once at 1.2 V and 27 C and held, the receiver read 58.20 dBOhm at tt, 1.08 V,
+  85 C and 61.05 at ff, 1.32 V, 0 C (design review, row 24). At code 4 the whole chain moved
+  -1.55 to +0.73 dB over the box at tt and -1.88 to +0.88 dB at ss about its 1.2 V, 27 C value,
+  and the CTLE's share in the chain moved -1.5 dB at tt from 0 to 85 C and +0.7 dB from 1.32 to
+  1.08 V at 0 C.
+- Cause: Gm1 R_2 with R_2 an rppd of 1.8 kOhm beside a gate of 5 and 10 um at L 0.5 um. Gm1's
+  transconductance falls with temperature and at low supply, and the rppd share holds still. The
+  gate's NMOS and PMOS carry a body effect that Gm1's devices do not, so at ss, 1.08 V and 0 C the
+  NMOS is almost off and the gate does not follow Gm1 either.
+- Fix: R_2 is a 6.1 kOhm rppd (2 by 72 um) beside an NMOS gate of 20 um at L 1.4 um and a PMOS
+  gate of 15 um at L 0.28 um, with Gm1 widened to 8.5 and 17 um. The long NMOS has a low V_T and
+  follows mobility, and the short PMOS near its threshold opens with supply and temperature faster
+  than Gm1 gains, so their shares cancel the drift. At code 4 the whole chain now moves -0.32 to
+  +0.04 dB at tt, -0.42 to +0.08 dB at ss and -0.27 to +0.05 dB at ff (``make chain``, run 'chain
+  box grid', schematic with the high-light load estimate), and the CTLE's share in the chain +0.10
+  to -0.24, +0.14 to -0.33 and +0.09 to -0.24 dB. ss at 1.32 V and 85 C is 0.03 dB past the CTLE's
+  +-0.3 dB aim; the chain is inside its budget of +-0.4 dB. On the CTLE's own bench (a TIA at code
+  4 without the pedestal, benches/blocks/ctle.sp) the spread over the box is 0.50, 0.76 and 0.28 dB
+  at tt, ss and ff, against 1.87, 2.28 and 1.60 dB before.
+- Attempts, each over the three processes at the test point and the four corners of the box, at
+  code 4 on the whole receiver (schematic, scratch sweeps outside the project unless named):
+
+  1. The rppd's length (14 to 90 um), the gate's width (1 to 3.25 times 5 and 10 um) and Gm1's
+     width (1 to 2 times). On the CTLE's own bench the drift fell to 0.14 dB (Gm1 twice as wide, a
+     60 um rppd, the gate 2.75 times), but on the whole receiver the same sizes drifted +1.7 dB at
+     ss, 1.08 V, 0 C: there the pedestal's 30 uA through R_F moves the CTLE's input off Gm1's trip
+     point, and the nearly-off gate follows. The flattest that kept the gain within 1.5 dB drifted
+     -0.62 to +0.70 dB; the flat ones lost 5 dB of gain, which R_F cannot make up without the
+     bandwidth.
+  2. An rsil leg (+3100 ppm/K) in series with the rppd, 90 to 210 um at 0.5 um, so that R_2 rises
+     with temperature as Gm1 falls. The drift at 1.32 V went to +-0.2 dB, but (1.08 V, 85 C) still
+     read -0.5 to -1.1 dB below the test point, and the flat candidates again lost 3 to 5 dB.
+  3. The gate at L 1 and 1.5 um, for a lower V_T against the body effect. The temperature drift
+     fell (-0.4 dB at 1.32 V) but the supply drift grew (-0.6 to -1.3 dB at 1.08 V) and the gate's
+     channel raised the peaking to 4 to 6 dB.
+  4. A search over each gate device's width and length apart, with the rppd, rsil and Gm1 widths
+     (Nelder-Mead on the same 15 points, about 120 evaluations a start). With rsil it reached
+     0.33 dB of total drift; without rsil 0.18 to 0.36 dB, with the NMOS long and the PMOS short.
+     The drawn sizes are those of that search rounded, with the junction areas of two fingers, and
+     ``make chain`` sweeps their neighbours on the box.
+
+Trim steps and landing
+----------------------
+
+- Failed: with binary legs of 7, 3.5 and 1.75 times R_0 the steps ran 0.69 to 1.32 dB, so a part
+  could land up to 0.6 dB from its target at test, more than the field budget's +-0.3 dB.
+- Cause: legs sized for a 6 dB span, when the process spread at the test point that the trim must
+  cover is about 2.4 dB once the drift is out of the CTLE.
+- Fix: legs of 15.2, 7.6 and 3.8 times R_0 (R_0 1.89 kOhm, legs of 100, 49.9 and 24.9 um): the
+  steps are 0.42 to 0.62 dB and 0.45 to 0.60 dB over codes 1 to 6 (trim bench at the locked and
+  crossed corners, extracted core), and every corner trims to a code from 2 to 6. The procedure
+  predicts with the new leg ratio (0.066 of G_0 a code).
+
+Bandwidth with the high-light load
+----------------------------------
+
+- Failed (open): with the high-light parts' estimated off-state load (80 fF on each TIA input,
+  30 fF on each TIA output) the receiver at ss reaches 0.899 GHz at its trimmed code 2 at 1.08 V
+  and 0 C (scratch run of the chain's deck at code 2, schematic), at the 0.9 GHz limit. Without the load it is 0.935 GHz there
+  (field bench, extracted core), against 0.978 GHz before the CTLE's change.
+- Cause: Gm1 is 40 % wider to keep the CTLE's gain with the stronger feedback gate, and the gate's
+  20 um NMOS at L 1.4 um loads the TIS.
+- Fix: none yet. Trim gates of 0.7 and 0.5 times their width gave 0.913 and 0.919 GHz, Gm2 1.25
+  times as wide 0.911 GHz with 2.7 dB of peaking, and a TIA inverter 1.2 times as wide 0.897 GHz
+  (scratch runs, the same points). The high-light work must find the rest when its parts are
+  drawn.
+
+Correction of the procedure
+---------------------------
+
+- Found: the step-to-50 MHz difference at the test point is -0.07 dB at tt, +0.04 dB at ss and
+  -0.17 dB at ff (field bench, extracted core). The procedure adds the tt value to every step, so
+  the correction applied with the wrong sign moves the landing by only 0.14 dB, inside the budget,
+  and the field rows would not catch that slip. The planted fault of the field rows is instead the
+  part left at rx_ctrl's reset code.

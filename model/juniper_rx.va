@@ -10,59 +10,59 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss);
     // (signoff sim signoff/juniper_rx.toml model --corner tt).
 
     // TIA LOW-FREQUENCY TRANSIMPEDANCE AT EACH TRIM CODE (Ohm)
-    parameter real rt0 = 1045.89 from (0:inf);
-    parameter real rt1 = 1130.73 from (0:inf);
-    parameter real rt2 = 1229.7 from (0:inf);
-    parameter real rt3 = 1346.98 from (0:inf);
-    parameter real rt4 = 1483.24 from (0:inf);
-    parameter real rt5 = 1651.61 from (0:inf);
-    parameter real rt6 = 1866.44 from (0:inf);
-    parameter real rt7 = 2135.55 from (0:inf);
+    parameter real rt0 = 1203.78 from (0:inf);
+    parameter real rt1 = 1260.85 from (0:inf);
+    parameter real rt2 = 1327.94 from (0:inf);
+    parameter real rt3 = 1397.28 from (0:inf);
+    parameter real rt4 = 1478.16 from (0:inf);
+    parameter real rt5 = 1563.56 from (0:inf);
+    parameter real rt6 = 1663.67 from (0:inf);
+    parameter real rt7 = 1772.69 from (0:inf);
 
     // TIA POLE PAIR AT EACH CODE, photodiode and bond wire included (Hz)
-    parameter real f0_0 = 1.49216e+09 from (0:inf);
-    parameter real f0_1 = 1.48998e+09 from (0:inf);
-    parameter real f0_2 = 1.44684e+09 from (0:inf);
-    parameter real f0_3 = 1.44316e+09 from (0:inf);
-    parameter real f0_4 = 1.36048e+09 from (0:inf);
-    parameter real f0_5 = 1.34279e+09 from (0:inf);
-    parameter real f0_6 = 1.30305e+09 from (0:inf);
-    parameter real f0_7 = 1.2839e+09 from (0:inf);
-    parameter real q_0 = 0.789325 from (0:inf);
-    parameter real q_1 = 0.74031 from (0:inf);
-    parameter real q_2 = 0.726385 from (0:inf);
-    parameter real q_3 = 0.671376 from (0:inf);
-    parameter real q_4 = 0.676117 from (0:inf);
-    parameter real q_5 = 0.621537 from (0:inf);
-    parameter real q_6 = 0.580687 from (0:inf);
-    parameter real q_7 = 0.516587 from (0:inf);
+    parameter real f0_0 = 1.31142e+09 from (0:inf);
+    parameter real f0_1 = 1.33467e+09 from (0:inf);
+    parameter real f0_2 = 1.32248e+09 from (0:inf);
+    parameter real f0_3 = 1.34906e+09 from (0:inf);
+    parameter real f0_4 = 1.2984e+09 from (0:inf);
+    parameter real f0_5 = 1.32588e+09 from (0:inf);
+    parameter real f0_6 = 1.30763e+09 from (0:inf);
+    parameter real f0_7 = 1.34318e+09 from (0:inf);
+    parameter real q_0 = 0.772039 from (0:inf);
+    parameter real q_1 = 0.730758 from (0:inf);
+    parameter real q_2 = 0.715604 from (0:inf);
+    parameter real q_3 = 0.672572 from (0:inf);
+    parameter real q_4 = 0.686265 from (0:inf);
+    parameter real q_5 = 0.640319 from (0:inf);
+    parameter real q_6 = 0.623841 from (0:inf);
+    parameter real q_7 = 0.572528 from (0:inf);
 
     // CTLE AND FOLLOWER
-    parameter real ctle_gain = 0.906207 from (0:inf);
-    parameter real ctle_fz = 2.95169e+08 from (0:inf);   // boost zero and its pole
-    parameter real ctle_fp = 3.66792e+08 from (0:inf);
-    parameter real ctle_f2 = 1.6997e+09 from (0:inf);   // pole pair of the TIS stage
-    parameter real ctle_q2 = 0.860162 from (0:inf);
-    parameter real buf_gain = 0.805678 from (0:inf);
-    parameter real buf_f0 = 4.32454e+09 from (0:inf);   // input RC and follower, as a pole pair
-    parameter real buf_q = 0.42214 from (0:inf);
+    parameter real ctle_gain = 0.863354 from (0:inf);
+    parameter real ctle_fz = 3.00594e+08 from (0:inf);   // boost zero and its pole
+    parameter real ctle_fp = 3.49333e+08 from (0:inf);
+    parameter real ctle_f2 = 1.63807e+09 from (0:inf);   // pole pair of the TIS stage
+    parameter real ctle_q2 = 1.01991 from (0:inf);
+    parameter real buf_gain = 0.805764 from (0:inf);
+    parameter real buf_f0 = 4.3254e+09 from (0:inf);   // input RC and follower, as a pole pair
+    parameter real buf_q = 0.422197 from (0:inf);
 
     // OPERATING POINT AT THE REFERENCE PHOTOCURRENT, LOOP SETTLED
     parameter real i_ref = 2e-05 from (0:inf);
-    parameter real vin0 = 0.57123;
-    parameter real vout_p0 = 0.271899;
-    parameter real vout_n0 = 0.271702;
+    parameter real vin0 = 0.571228;
+    parameter real vout_p0 = 0.27342;
+    parameter real vout_n0 = 0.273223;
     parameter real vdd_ref = 1.2 from (0:inf);
 
     // OFFSET LOOP: OP-AMP INTEGRATOR, LOW-PASS AND SINK
-    parameter real int_fu = 326487 from (0:inf);
-    parameter real int_a0 = 1189.71 from (0:inf);
-    parameter real lpf_fp = 1.14135e+06 from (0:inf);
-    parameter real gm_sink = 0.000398119 from (0:inf);
+    parameter real int_fu = 326481 from (0:inf);
+    parameter real int_a0 = 1189.97 from (0:inf);
+    parameter real lpf_fp = 1.14126e+06 from (0:inf);
+    parameter real gm_sink = 0.00039819 from (0:inf);
 
     // SUPPLY TO EACH OUTPUT (V/V)
-    parameter real psr_p = 0.425706;
-    parameter real psr_n = 0.429406;
+    parameter real psr_p = 0.380672;
+    parameter real psr_n = 0.384409;
 
     // PINS
     parameter real r_in = 1.0 from (0:inf);

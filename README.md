@@ -34,13 +34,16 @@ The photodiode's cathode is biased from vpd, which pdbias makes from vdd through
 What ripple the filter leaves on vpd then reaches both inputs alike, and a cathode bonded to a quiet
 board net instead still leaves the supply rejection at −20 dB or better.
 
-The CTLE's TIS feedback is an rppd in parallel with a transmission gate of Gm1's length. The gate
-follows Gm1 over process, but the rppd share does not follow it over supply and temperature: runs
-on the extracted core outside CI (doc/design_review.rst, row 24) found the CTLE's mid-band gain
-−1.9 to −2.6 dB lower at 1.08 V and 85 C than at 1.32 V and 0 C. Each locked corner and the
-crossed corners slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, 0 C) and fast_low_hot (ff,
-1.08 V, 85 C) trim to a code from 2 to 6 of their own in the CI run below, but a part trimmed once
-at 1.2 V and 27 C does not yet hold 59 to 61 dBOhm over the whole supply and temperature range.
+A part is trimmed once, at production test at 1.2 V and 27 C, and keeps that code from 1.08 to
+1.32 V and 0 to 85 C. The CTLE's TIS feedback R_2 is an rppd beside a long NMOS gate (low V_T,
+following mobility as Gm1 does) and a short PMOS gate (near its threshold, opening with supply and
+temperature), and their shares hold Gm1 R_2 over that box. Over the box at a frozen code the chain
+now moves -0.42 to +0.08 dB about its 1.2 V, 27 C value at worst, and the CTLE's share +0.14 to
+-0.33 dB, where the CTLE alone moved -1.9 to -2.6 dB before. The trim steps are 0.45 to 0.60 dB from
+code 1 to 6, and the procedure corrects its DC step by the step-to-50 MHz difference at tt and aims
+at 60.2 dBOhm, the middle of the window that the gain drifts over. A part trimmed at test then
+holds 59.80 to 60.34 dBOhm over the box at every process (field bench). rx_ctrl resets to code 4,
+so the link chip stores the code found at test and writes it after every reset.
 
 ## Pins
 
@@ -55,67 +58,65 @@ at 1.2 V and 27 C does not yet hold 59 to 61 dBOhm over the whole supply and tem
 
 ## Results
 
-The extracted figures come from the `signoff run signoff/juniper_rx.toml` and `signoff run
+The figures come from the `signoff run signoff/juniper_rx.toml` and `signoff run
 signoff/rx_core.toml` of `bash .ci/run` on a clean clone, in which rx_core is the netlist extracted
 from its layout (capacitance only) and the rest of the receiver stays schematic with estimated wire
-loads. The schematic figures come from `signoff sim signoff/juniper_rx.toml BENCH --corner CORNER
---schematic`, the same benches with rx_core's schematic, which carries no wire loads. Each figure is
-the worst of its row at the corner named, where the extracted run found its worst. The corners are
-tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
-passives). The last lines of the runs are `SIGNOFF PASS juniper_rx` and `SIGNOFF PASS rx_core`.
+loads. Each figure is the worst of its row, at the corner named. The corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives); the field
+rows trim at 1.2 V and 27 C on each corner's process and hold the code from 1.08 to 1.32 V and 0 to
+85 C. The last lines of the runs are `SIGNOFF PASS juniper_rx` and `SIGNOFF PASS rx_core`.
 signoff/juniper_rx_macro.toml, whose one row is the supply rejection of the whole drawn macro, ends
 `SIGNOFF OPEN`, because the macro is not drawn yet. That row and the macro's layout stand in
 signoff/pending, and the row runs on the schematic meanwhile. The model rows compare the Verilog-A
 model with the extracted core, and the control register's rows come from its RTL and its routed
-netlist. The whole set of characteristics, the register map and the model's parameters are in the
+netlist. The runs of every bench on rx_core's schematic (`signoff sim ... --schematic`) were not
+repeated after the CTLE's feedback changed, so this table gives the extracted figures alone. The
+whole set of characteristics, the register map and the model's parameters are in the
 [datasheet](doc/datasheet.rst).
 
-| Row | Limit | Worst corner | Schematic | Extracted | Status |
-|---|---|---|---|---|---|
-| Transimpedance after trim (dBOhm) | 59 to 61 | tt, code 3 | 59.66 | 59.70 | met |
-| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.991 | 0.978 | met |
-| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 5 | 0.547 | 0.546 | met |
-| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.3 | 16.3 | met |
-| Bit errors, PRBS-7 | 0 | every corner | 0 | 0 | met |
-| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −28.0 | −28.2 | met |
-| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | −25.5 | −25.0 | met |
-| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | −26.8 | −26.4 | met |
-| Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −28.0 | not drawn | pending |
-| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.40 | 3.30 | met |
-| Power (mW) | ≤ 15 at tt | tt | 7.53 | 7.53 | met |
-| TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.7 | 58.3 | met |
-| CTLE TIS phase margin (deg) | ≥ 45 | slow_cold | 60.6 | 61.4 | met |
-| Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.4 | 80.3 | met |
-| Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.8 | 14.8 | met |
-| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −26.8 | −27.0 | met |
-| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | slow_cold | 20.4 | 20.2 | met |
-| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | fast_hot; tt on the schematic | 3.43 / 3.45 | −1.79 / −1.76 | met |
-| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 113 / 131 | 113 / 141 | met |
-| Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | 91.0 | met |
-| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.00, 1.003 | 60.04, 0.986 | met |
-| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.501, 0.504 | 0.500, 0.500 | met |
-| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 57.98 to 61.91 | 58.03 to 61.96 | stretch |
-| Chain offset referred to the input, sigma (uA) | printed | tt | 4.83 | 3.78 | stretch |
-| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot, code 7 | not run | −3.12 | met |
-| Control register bench failures (44 checks) | 0 | no corner | — | 0 | met |
-| Outputs unknown after reset in Icarus | 0 | no corner | — | 0 | met |
-| Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | — | 2.64, 0.128 | met |
-| Router violations of rx_ctrl | 0 | | — | 0 | met |
-| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | not run | 10.10 | stretch, met |
-| Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | not run | 8.35 | stretch |
+| Row | Limit | Worst corner | Extracted | Status |
+|---|---|---|---|---|
+| Transimpedance after trim (dBOhm) | 59 to 61 | slow_cold, code 2 | 60.34 | met |
+| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.935 | met |
+| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 6 | 0.525 | met |
+| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.8 | met |
+| Bit errors, PRBS-7 | 0 | every corner | 0 | met |
+| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −31.7 | met |
+| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | −27.6 | met |
+| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | −28.8 | met |
+| Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | not drawn (−31.2 on the schematic) | pending |
+| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.31 | met |
+| Power (mW) | ≤ 15 at tt | tt | 7.66 | met |
+| TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.5 | met |
+| CTLE TIS phase margin (deg) | ≥ 45 | fast_hot | 54.5 | met |
+| Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.9 | met |
+| Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.9 | met |
+| Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −30.6 | met |
+| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | 20.3 | met |
+| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | slow_cold | 2.56 / 2.58 | met |
+| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 103 / 136 | met |
+| Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | met |
+| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.45, 0.979 | met |
+| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.447, 0.519 | met |
+| Field: least and greatest transimpedance over the box at the code found at test (dBOhm) | 59 to 61 (own rows) | fast_hot, slow_cold | 59.80, 60.34 | met |
+| Field: least bandwidth over the box (GHz) | ≥ 0.9 (own row) | slow_cold process at 1.08 V, 0 C | 0.935 | met |
+| Field: greatest noise over the box (uArms) | ≤ 0.6 (own row) | fast_hot process at 1.32 V, 85 C | 0.525 | met |
+| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 58.76 to 61.41 | stretch |
+| Chain offset referred to the input, sigma (uA) | printed | tt (2.37 to 2.97 over the corners) | 2.57 | stretch |
+| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot | −3.40 | met |
+| Control register bench failures (44 checks) | 0 | no corner | 0 | met |
+| Outputs unknown after reset in Icarus | 0 | no corner | 0 | met |
+| Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | 2.64, 0.128 | met |
+| Router violations of rx_ctrl | 0 | | 0 | met |
+| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | 9.67 | stretch, met |
+| Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | 8.31 | stretch |
 
-The peaking after trim is 1.66 dB at tt, 2.02 dB at slow_cold and 0.90 dB at fast_hot (extracted),
-over the 1 dB aimed at; doc/failures.rst has the attempts.
-
-The 2.5 Gb/s eye read −0.29 mV with one bit error until it was found that the eye measurement
-checked a bit past the end of its stimulus. It now checks only the bits that the stimulus carries,
-and the stimuli run past the record, so the eye reads 10.10 mV with no error at tt (3.29 mV at
-slow_cold and 8.69 mV at fast_hot in `signoff sim ... eye_2g5`, extracted core). The model's
-PRBS-15 record had the same boundary, and its baseline wander now reads 0.74, 0.89 and 0.79 mV at
-tt, slow_cold and fast_hot in the CI run, against 3.12, 2.31 and 2.71 mV before. Every bench now
-voids a run whose operating point leaves the rails at any node, and the 300-sample records at
-slow_cold and fast_hot (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) passed that
-check in every sample.
+The peaking after trim is 1.47 dB at tt, 1.99 dB at slow_cold and 0.57 dB at fast_hot (CI,
+extracted), over the 1 dB aimed at; doc/failures.rst has the attempts. The eye at 2.5 Gb/s reads
+9.67 mV with no error at tt. Every bench voids a run whose operating point leaves the rails at any
+node, and the eye measurement checks only the bits that its stimulus carries. The 300-sample
+records (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) were made on the core
+before the CTLE's feedback changed and have not been repeated.
 
 `bash .ci/run` took 21 min 46 s on a clean clone on 8 cores with nothing else running (23 min 27 s
 in an earlier run of the same figures with a 300-sample record beside it), with 450 mismatch runs (supply rejection with both cathode bonds,
@@ -127,7 +128,7 @@ macro_psrr and core_psrr 1 to 2 each; the faults took 3.7 minutes after them.
 
 ![rx_core layout](doc/layout.png)
 
-The layout above is `make layout-png`, drawn from the GDS that `make layout` builds: 172.5 by 95 um,
+The layout above is `make layout-png`, drawn from the GDS that `make layout` builds: 194.1 by 98.7 um,
 with the TIA pair's inverters interleaved about the axis (main and dummy units ABBA, a dummy finger
 at each end), the feedback legs interleaved below them and the CTLE halves mirrored. The rails are
 sized to the kit's current-density rule at the fast_hot currents with half again in margin, for a
@@ -138,8 +139,8 @@ it matches its schematic in LVS (`signoff run signoff/rx_core.toml`).
 ![eye at tt](doc/eye_tt.png)
 
 The eye above is the CI run's eye bench at tt (extracted core), drawn as `make eye` draws it,
-10 uApp PRBS-7 at 1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.58 mV of eye
-height and 0.51 mVrms of noise.
+10 uApp PRBS-7 at 1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.07 mV of eye
+height and 0.47 mVrms of noise.
 
 ## Set-up and use
 
@@ -156,7 +157,7 @@ it):
 | Target | What it does | Record |
 |---|---|---|
 | `make sizing` | TIA sizing sweep at tt with the corner follow-up, about 4 minutes | doc/sizing_snr.png, doc/datasheet.rst |
-| `make chain` | CTLE feedback and boost over six corners, about 10 minutes | doc/datasheet.rst |
+| `make chain` | the CTLE's feedback gates and Gm1 over the supply and temperature box at each process, with the high-light load estimate, about 3 minutes at 6 simulations at a time | doc/datasheet.rst |
 | `make crossed` | every block bench at the locked and crossed corners, under a minute | doc/crossed_corners.rst |
 | `make mismatch300` | 300 samples of psrr (cathode on vpd and on a quiet node) and offset at slow_cold and at fast_hot (`MISMATCH_CORNERS`), about 28 minutes a corner at 6 simulations at a time | doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst |
 | `make eye_low_light` | the eye at 5 uA average on the worst offset samples at slow_cold, about 9 minutes | doc/design_review.rst |
