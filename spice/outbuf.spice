@@ -1,7 +1,7 @@
 .subckt outbuf in out nb vdd vss
 * INPUT LOW-PASS
 XR1 in gate vss rppd w=4u l=3.6u b=0 m=1 ; about 250 Ohm, low enough to keep its noise under the TIA
-XC1 gate vss cap_cmim w=10u l=10u ; 150 fF, with the follower gate the pole sits near 2.2 GHz and bounds the noise bandwidth
+XC1 gate vss cap_cmim w=8.2u l=8.2u ; 100 fF: the pole bounds the noise bandwidth but stays clear of the chain's 0.9 GHz at slow_cold
 XW1 gate vss cparasitic c=3f
 
 * SINK BIAS
