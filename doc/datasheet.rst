@@ -123,7 +123,7 @@ leaves the 5 mV band.
 
 The noise density and the response at each corner are below, drawn by the plot steps of ``make
 plots`` from the CI run's trim bench at the three corners (extracted core). slow_cold peaks by
-2.0 dB near 0.5 GHz at its trimmed code.
+2.1 dB near 0.6 GHz at its trimmed code.
 
 .. image:: response.png
 
@@ -329,20 +329,20 @@ process and passives and holds the code at the four corners of the box. From the
      - 4
      - 60.26, 60.19, -0.07
      - 59.87 to 60.21
-     - 1.184
-     - 0.521
+     - 1.240
+     - 0.547
    * - ss, wcs passives
      - 2
      - 60.31, 60.36, +0.04
      - 59.97 to 60.34
-     - 0.935
-     - 0.512
+     - 0.980
+     - 0.539
    * - ff, bcs passives
      - 6
      - 60.28, 60.11, -0.17
      - 59.80 to 60.17
-     - 1.358
-     - 0.525
+     - 1.425
+     - 0.549
 
 The lowest gain of each process is at 1.08 V and 85 C and the highest at 1.08 V and 0 C. Over
 the box at code 4 the chain moves -0.32 to +0.04 dB at tt, -0.42 to +0.08 dB at ss and -0.27 to
@@ -351,6 +351,11 @@ the box at code 4 the chain moves -0.32 to +0.04 dB at tt, -0.42 to +0.08 dB at 
 (``make chain`` and a scratch run of its deck that reads each block's output, schematic). Before,
 the CTLE's share moved -1.9 to -2.6 dB from (1.32 V, 0 C) to (1.08 V, 85 C) and a held part read
 58.20 dBOhm at tt, 1.08 V, 85 C.
+
+The field rows run the locked corners' processes only. The cancellation rests on the balance of
+the NMOS and PMOS gates, so at the skewed processes (sf and fs, typical passives) the chain moves
+up to 0.7 dB over the box (scratch run of the chain's deck at code 4, schematic), and a part there
+may read from about 59.2 to 61.0 dBOhm.
 
 Sizing
 ------
@@ -384,8 +389,9 @@ Layout
 ------
 
 rx_core is drawn by ``make layout`` (layout/core.py) from the kit's PCells, 194.1 by 98.7 um. Its DRC
-is clean, it matches its schematic in LVS, and its extracted capacitance is 517 fF of wiring in
-all (``signoff run signoff/rx_core.toml`` in CI). The TIA pair's PMOS and NMOS are both interleaved
+is clean and it matches its schematic in LVS (``signoff run signoff/rx_core.toml`` in CI). The
+finer trim legs are longer, so the feedback legs now fold below the TIA row and the core grew from
+172.5 by 95 um. The TIA pair's PMOS and NMOS are both interleaved
 ABBA about the axis with a dummy finger at each end. The rails are sized to the kit's
 current-density rule at the fast_hot currents with half again in margin, for a core fed from
 either side, and vdd and vss are pinned at both edges. On an extraction with wire resistance at

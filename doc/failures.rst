@@ -204,7 +204,7 @@ Bandwidth and noise aims before drawing
 - Attempts, each a schematic sweep of AC and .noise at every code, keeping the code nearest
   60 dBOhm, at tt, slow_cold, fast_hot, slow_hot, fast_cold and fast_low_hot. The first three were
   design scratch scripts that are not kept in the project; they measure as the trim bench does, and
-  ``make chain`` now does the same sweep:
+  ``make chain`` then did the same sweep (it now sweeps the supply and temperature box instead):
 
   - TIA inverter at Wn 30, 40 and 50 um, Wp/Wn 2 and 3, L 0.2 and 0.25 um: the slowest bandwidth
     stayed between 0.89 and 0.97 GHz, and the worst noise between 0.53 and 0.61 uArms.
@@ -555,6 +555,11 @@ CTLE gain over supply and temperature
   +-0.3 dB aim; the chain is inside its budget of +-0.4 dB. On the CTLE's own bench (a TIA at code
   4 without the pedestal, benches/blocks/ctle.sp) the spread over the box is 0.50, 0.76 and 0.28 dB
   at tt, ss and ff, against 1.87, 2.28 and 1.60 dB before.
+- Left open: the skewed processes, which no field row runs. At code 4 with typical passives the
+  chain moves +0.52 to -0.57 dB over the box at sf and -0.68 to +0.24 dB at fs (scratch run of
+  the chain's deck, schematic), because the cancellation rests on the balance of the NMOS and PMOS
+  gates. With the landing and correction budget a part there would read about 59.2 to 61.0 dBOhm
+  at worst.
 - Attempts, each over the three processes at the test point and the four corners of the box, at
   code 4 on the whole receiver (schematic, scratch sweeps outside the project unless named):
 
@@ -592,16 +597,23 @@ Trim steps and landing
 Bandwidth with the high-light load
 ----------------------------------
 
-- Failed (open): with the high-light parts' estimated off-state load (80 fF on each TIA input,
-  30 fF on each TIA output) the receiver at ss reaches 0.899 GHz at its trimmed code 2 at 1.08 V
-  and 0 C (scratch run of the chain's deck at code 2, schematic), at the 0.9 GHz limit. Without the load it is 0.935 GHz there
-  (field bench, extracted core), against 0.978 GHz before the CTLE's change.
-- Cause: Gm1 is 40 % wider to keep the CTLE's gain with the stronger feedback gate, and the gate's
-  20 um NMOS at L 1.4 um loads the TIS.
-- Fix: none yet. Trim gates of 0.7 and 0.5 times their width gave 0.913 and 0.919 GHz, Gm2 1.25
-  times as wide 0.911 GHz with 2.7 dB of peaking, and a TIA inverter 1.2 times as wide 0.897 GHz
-  (scratch runs, the same points). The high-light work must find the rest when its parts are
-  drawn.
+- Failed: with the high-light parts' estimated off-state load (80 fF on each TIA input, 30 fF on
+  each TIA output) the receiver at ss reached 0.899 GHz at its trimmed code 2 at 1.08 V and 0 C,
+  at the 0.9 GHz limit (scratch run of the chain's deck at code 2, schematic).
+- Cause: the TIA alone reaches 0.912 GHz there with the load, the CTLE's boost lifts the chain to
+  0.937 GHz, and the output buffer's 150 fF input low-pass took it back to 0.899 GHz; its RC also
+  loads the CTLE's output.
+- Fix: the low-pass capacitor is 100 fF. The same run gives 0.939 GHz with the load, and the
+  greatest noise over the box at the trimmed codes rises from 0.530 to 0.555 uArms. The output
+  buffer's own bench (benches/blocks/outbuf.sp) reads 2.39 GHz at tt and 1.95 GHz at slow_cold,
+  against 2.07 and 1.70 GHz.
+- Attempts (scratch runs on the same points, schematic, with the load):
+
+  - trim gates at 0.7 and 0.5 times their width: 0.913 and 0.919 GHz;
+  - Gm2 1.25 times as wide: 0.911 GHz with 2.7 dB of peaking; C_hp 1.33 times: 0.899 GHz;
+  - the TIA inverter 1.2 times as wide: 0.897 GHz;
+  - a search over R_F's scale, both feedback gates, the rppd of R_2, Gm1 and Gm2, with the least
+    bandwidth raised with the drift, noise and gain held (Nelder-Mead, 64 evaluations): 0.907 GHz.
 
 Correction of the procedure
 ---------------------------

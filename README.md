@@ -39,10 +39,12 @@ A part is trimmed once, at production test at 1.2 V and 27 C, and keeps that cod
 following mobility as Gm1 does) and a short PMOS gate (near its threshold, opening with supply and
 temperature), and their shares hold Gm1 R_2 over that box. Over the box at a frozen code the chain
 now moves -0.42 to +0.08 dB about its 1.2 V, 27 C value at worst, and the CTLE's share +0.14 to
--0.33 dB, where the CTLE alone moved -1.9 to -2.6 dB before. The trim steps are 0.45 to 0.60 dB from
+-0.33 dB (`make chain` and a scratch run of its deck, schematic), where the CTLE alone moved -1.9
+to -2.6 dB before. The trim steps are 0.45 to 0.60 dB from
 code 1 to 6, and the procedure corrects its DC step by the step-to-50 MHz difference at tt and aims
 at 60.2 dBOhm, the middle of the window that the gain drifts over. A part trimmed at test then
-holds 59.80 to 60.34 dBOhm over the box at every process (field bench). rx_ctrl resets to code 4,
+holds 59.80 to 60.34 dBOhm over the box at every process (field bench of the CI run, extracted
+core). rx_ctrl resets to code 4,
 so the link chip stores the code found at test and writes it after every reset.
 
 ## Pins
@@ -77,18 +79,18 @@ whole set of characteristics, the register map and the model's parameters are in
 | Row | Limit | Worst corner | Extracted | Status |
 |---|---|---|---|---|
 | Transimpedance after trim (dBOhm) | 59 to 61 | slow_cold, code 2 | 60.34 | met |
-| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.935 | met |
-| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 6 | 0.525 | met |
-| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.8 | met |
+| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.980 | met |
+| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 6 | 0.549 | met |
+| Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.1 | met |
 | Bit errors, PRBS-7 | 0 | every corner | 0 | met |
-| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −31.7 | met |
+| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −31.6 | met |
 | Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | −27.6 | met |
 | Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | −28.8 | met |
 | Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | not drawn (−31.2 on the schematic) | pending |
 | Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.31 | met |
 | Power (mW) | ≤ 15 at tt | tt | 7.66 | met |
 | TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.5 | met |
-| CTLE TIS phase margin (deg) | ≥ 45 | fast_hot | 54.5 | met |
+| CTLE TIS phase margin (deg) | ≥ 45 | fast_hot | 53.2 | met |
 | Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.9 | met |
 | Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.9 | met |
 | Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −30.6 | met |
@@ -96,35 +98,36 @@ whole set of characteristics, the register map and the model's parameters are in
 | Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | slow_cold | 2.56 / 2.58 | met |
 | Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 103 / 136 | met |
 | Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | met |
-| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.45, 0.979 | met |
-| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.447, 0.519 | met |
+| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.45, 1.029 | met |
+| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.469, 0.541 | met |
 | Field: least and greatest transimpedance over the box at the code found at test (dBOhm) | 59 to 61 (own rows) | fast_hot, slow_cold | 59.80, 60.34 | met |
-| Field: least bandwidth over the box (GHz) | ≥ 0.9 (own row) | slow_cold process at 1.08 V, 0 C | 0.935 | met |
-| Field: greatest noise over the box (uArms) | ≤ 0.6 (own row) | fast_hot process at 1.32 V, 85 C | 0.525 | met |
+| Field: least bandwidth over the box (GHz) | ≥ 0.9 (own row) | slow_cold process at 1.08 V, 0 C | 0.980 | met |
+| Field: greatest noise over the box (uArms) | ≤ 0.6 (own row) | fast_hot process at 1.32 V, 85 C | 0.549 | met |
 | Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 58.76 to 61.41 | stretch |
 | Chain offset referred to the input, sigma (uA) | printed | tt (2.37 to 2.97 over the corners) | 2.57 | stretch |
-| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot | −3.40 | met |
+| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot | −3.19 | met |
 | Control register bench failures (44 checks) | 0 | no corner | 0 | met |
 | Outputs unknown after reset in Icarus | 0 | no corner | 0 | met |
 | Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | 2.64, 0.128 | met |
 | Router violations of rx_ctrl | 0 | | 0 | met |
-| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | 9.67 | stretch, met |
+| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | 9.93 | stretch, met |
 | Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | 8.31 | stretch |
 
-The peaking after trim is 1.47 dB at tt, 1.99 dB at slow_cold and 0.57 dB at fast_hot (CI,
+The peaking after trim is 1.57 dB at tt, 2.13 dB at slow_cold and 0.60 dB at fast_hot (CI,
 extracted), over the 1 dB aimed at; doc/failures.rst has the attempts. The eye at 2.5 Gb/s reads
-9.67 mV with no error at tt. Every bench voids a run whose operating point leaves the rails at any
+9.93 mV with no error at tt. Every bench voids a run whose operating point leaves the rails at any
 node, and the eye measurement checks only the bits that its stimulus carries. The 300-sample
 records (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) were made on the core
 before the CTLE's feedback changed and have not been repeated.
 
-`bash .ci/run` took 21 min 46 s on a clean clone on 8 cores with nothing else running (23 min 27 s
-in an earlier run of the same figures with a 300-sample record beside it), with 450 mismatch runs (supply rejection with both cathode bonds,
-offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
-samples at three corners each), the model bench at three corners, the flow and six faults. The
-benches ran side by side. From the first run to the last of each, trim took 12.4 minutes, psrr 11,
-eye 7, eye_2g5 6, model 4, flow 3, stability and startup under 2 each, and offset, raw_offset,
-macro_psrr and core_psrr 1 to 2 each; the faults took 3.7 minutes after them.
+`bash .ci/run` took 21 min 24 s on a clean clone on 8 cores with nothing else running, and
+110.5 CPU-minutes (107.1 user, 3.4 sys), with 450 mismatch runs (supply rejection with both cathode
+bonds, offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
+samples at three corners each), the field bench at three processes, the model bench at three
+corners, the flow and seven faults. The benches ran side by side. From the first file to the last
+of each bench's runs, trim took 9.7 minutes, psrr 8.3, eye_2g5 7.5, eye 4.9, model 3.5, flow 2.7,
+field 2.4, stability, startup and core_psrr 1 to 1.6 each, and offset, raw_offset and macro_psrr
+under 1.1 each; the faults took 3.8 minutes after them.
 
 ![rx_core layout](doc/layout.png)
 
@@ -140,7 +143,7 @@ it matches its schematic in LVS (`signoff run signoff/rx_core.toml`).
 
 The eye above is the CI run's eye bench at tt (extracted core), drawn as `make eye` draws it,
 10 uApp PRBS-7 at 1.25 Gb/s on 20 uA with 20 mVpp of 100 MHz ripple on the supply: 10.07 mV of eye
-height and 0.47 mVrms of noise.
+height and 0.50 mVrms of noise.
 
 ## Set-up and use
 
