@@ -45,7 +45,6 @@ def main(argv=None):
             steps[code] = zt_dbohm(measure_step(test, code)["step_v"], HIGH - LOW)
         return steps[code]
 
-    step_db(RESET_CODE)
     picked = procedure(step_db, RESET_CODE, TARGET_DB, STEP_TO_AC_DB)
     code = picked["code"]
 
