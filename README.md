@@ -120,14 +120,14 @@ node, and the eye measurement checks only the bits that its stimulus carries. Th
 records (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) were made on the core
 before the CTLE's feedback changed and have not been repeated.
 
-`bash .ci/run` took 21 min 24 s on a clean clone on 8 cores with nothing else running, and
-110.5 CPU-minutes (107.1 user, 3.4 sys), with 450 mismatch runs (supply rejection with both cathode
+`bash .ci/run` took 19 min 9 s on a clean clone on 8 cores with nothing else running, and
+102.7 CPU-minutes (99.7 user, 3.0 sys), with 450 mismatch runs (supply rejection with both cathode
 bonds, offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
 samples at three corners each), the field bench at three processes, the model bench at three
 corners, the flow and seven faults. The benches ran side by side. From the first file to the last
-of each bench's runs, trim took 9.7 minutes, psrr 8.3, eye_2g5 7.5, eye 4.9, model 3.5, flow 2.7,
-field 2.4, stability, startup and core_psrr 1 to 1.6 each, and offset, raw_offset and macro_psrr
-under 1.1 each; the faults took 3.8 minutes after them.
+of each bench's runs, trim took 528 s, psrr 458, eye_2g5 372, eye 285, model 174, flow 118, field
+103, stability 73, startup 69, core_psrr 64, raw_offset 47, offset 34, macro_psrr 34 and logic 3;
+the faults took 203 s after them.
 
 ![rx_core layout](doc/layout.png)
 
