@@ -38,15 +38,10 @@ def main(argv=None):
 
     # production trim at the test point on this process, loop frozen
     test = setting.moved(*TEST_POINT)
-    steps = {}
-
-    def step_db(code):
-        if code not in steps:
-            steps[code] = zt_dbohm(measure_step(test, code)["step_v"], HIGH - LOW)
-        return steps[code]
-
-    picked = procedure(step_db, RESET_CODE, TARGET_DB, STEP_TO_AC_DB)
+    picked = procedure(lambda code: zt_dbohm(measure_step(test, code)["step_v"], HIGH - LOW),
+                       RESET_CODE, TARGET_DB, STEP_TO_AC_DB)
     code = picked["code"]
+    step = picked["corrected_db"][code] - STEP_TO_AC_DB
 
     # the code held, at the test point and at the corners of the box
     points = (TEST_POINT, *BOX)
@@ -55,12 +50,12 @@ def main(argv=None):
                                             points)))
 
     at_test = results[TEST_POINT]["zt_dbohm"]
-    print(f"# trimmed at {TEST_POINT[0]:g} V, {TEST_POINT[1]:g} C: codes stepped {sorted(steps)}, "
+    print(f"# trimmed at {TEST_POINT[0]:g} V, {TEST_POINT[1]:g} C: codes stepped {sorted(picked['corrected_db'])}, "
           f"predicted {picked['predicted']}, chosen {code}")
     print(f"trim_code = {code}")
-    print(f"step_dbohm = {steps[code]:.4f}")
+    print(f"step_dbohm = {step:.4f}")
     print(f"zt_test_dbohm = {at_test:.4f}")
-    print(f"step_to_ac_db = {at_test - steps[code]:.4f}")
+    print(f"step_to_ac_db = {at_test - step:.4f}")
     for point in BOX:
         for stem, unit in FIGURES:
             print(f"{stem}_{label(point)}_{unit} = {results[point][f'{stem}_{unit}']:.4f}")

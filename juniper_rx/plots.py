@@ -301,7 +301,7 @@ def plot_response(results, path):
     axes.set_ylabel("transimpedance (dBOhm)")
     axes.legend(fontsize=7, loc="lower left")
     netlist = _one_netlist(results.values())
-    _save(plt, figure, axes, path, f"signoff sim trim, {netlist} rx_core, 20 uA: trimmed (solid) and reset code")
+    _save(plt, figure, axes, path, f"trim bench, {netlist} rx_core, 20 uA: trimmed (solid) and reset code")
 
 
 def plot_noise(results, path):
@@ -316,7 +316,7 @@ def plot_noise(results, path):
     axes.set_ylabel("input-referred noise (pA/sqrt(Hz))")
     axes.legend(fontsize=7, loc="upper left")
     netlist = _one_netlist(results.values())
-    _save(plt, figure, axes, path, f"signoff sim trim, {netlist} rx_core, 20 uA, trimmed code: "
+    _save(plt, figure, axes, path, f"trim bench, {netlist} rx_core, 20 uA, trimmed code: "
                                    "output noise over |Zt|")
 
 
@@ -365,7 +365,7 @@ def plot_psrr(samples, path):
     netlist = _one_netlist([s for runs in samples.values() for s in runs.values()])
     counts = {len(runs) for runs in samples.values()}
     count = f"{counts.pop()} mismatch samples per corner" if len(counts) == 1 else "mismatch samples"
-    _save(plt, figure, axes, path, f"signoff sim psrr, {netlist} rx_core, {count}")
+    _save(plt, figure, axes, path, f"psrr bench, {netlist} rx_core, {count}")
     return worst_samples, worst_corner
 
 

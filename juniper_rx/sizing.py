@@ -12,6 +12,7 @@ import numpy as np
 
 from juniper_rx import ngspice
 from juniper_rx.eye import sbr_height
+from juniper_rx.field import BOX as FIELD_BOX, TEST_POINT
 from juniper_rx.noise import integrate
 from juniper_rx.tables import Tables, TableError, mosfet
 from juniper_rx.tables import build as build_tables
@@ -410,8 +411,7 @@ def plot(path, results, chosen=None):
 # an estimate, so that the bandwidth holds once they are built.
 CHAIN_RUN_NAME = "chain box grid"
 CHAIN_PROCESSES = ("tt", "slow_cold", "fast_hot")  # each locked corner's process and passives
-TRIM_POINT = (1.2, 27)
-BOX = ((1.08, 0), (1.08, 85), (1.32, 0), (1.32, 85))
+TRIM_POINT, BOX = TEST_POINT, FIELD_BOX
 CHAIN_CODE = 4
 DRIFT_AIM_DB = 0.4
 BANDWIDTH_AIM_HZ = 1.1e9
