@@ -120,14 +120,14 @@ node, and the eye measurement checks only the bits that its stimulus carries. Th
 records (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) were made on the core
 before the CTLE's feedback changed and have not been repeated.
 
-`bash .ci/run` took 19 min 9 s on a clean clone on 8 cores with nothing else running, and
-102.7 CPU-minutes (99.7 user, 3.0 sys), with 450 mismatch runs (supply rejection with both cathode
+`bash .ci/run` took 19 min 36 s on a clean clone on 8 cores with nothing else running, and
+105.7 CPU-minutes (102.5 user, 3.2 sys), with 450 mismatch runs (supply rejection with both cathode
 bonds, offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
 samples at three corners each), the field bench at three processes, the model bench at three
 corners, the flow and seven faults. The benches ran side by side. From the first file to the last
-of each bench's runs, trim took 528 s, psrr 458, eye_2g5 372, eye 285, model 174, flow 118, field
-103, stability 73, startup 69, core_psrr 64, raw_offset 47, offset 34, macro_psrr 34 and logic 3;
-the faults took 203 s after them.
+of each bench's runs, trim took 546 s, psrr 476, eye_2g5 369, eye 300, model 179, flow 125, field
+111, stability 78, startup 67, core_psrr 68, raw_offset 49, macro_psrr 42, offset 41 and logic 3;
+the faults took 198 s after them.
 
 ![rx_core layout](doc/layout.png)
 
