@@ -10,16 +10,17 @@ Rsup sup vdd 0.1
 
 * RECEIVER
 Xfe pd in vpd vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vpd vdd 0 juniper_rx
+Xrx in out_p out_n t0 t1 t2 en down vpd vdd 0 juniper_rx
 Xload out_p out_n 0 outload
 Xt0 t0 vdd 0 pin level=0
 Xt1 t1 vdd 0 pin level=0
 Xt2 t2 vdd 0 pin level=1
+Xdown down vdd 0 pin level=0
 Xen en vdd 0 pin level=1
 
 * Outputs near their level, because the solver can land on a false point above vdd, and the loop's
 * nodes near theirs, because it can also land on one with the sink gate far below vss.
-.nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62
+.nodeset v(xrx.vdds)={vdd} v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

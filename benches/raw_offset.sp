@@ -12,7 +12,7 @@ Rsup sup vdd 0.1
 * CORE AND BUFFERS
 Xfe pd in vpd vdd 0 frontend
 Xcore in rep cn cp sg pg t0 t1 t2 vpd vdd 0 rx_core
-XPDB vpd vdd 0 pdbias
+XPDB vpd 0 vdd 0 pdbias
 XDUP vdd rep 0 diodevdd_2kv
 XDDN vdd rep 0 diodevss_2kv
 XBN cn out_n nb vdd 0 outbuf

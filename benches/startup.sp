@@ -11,11 +11,12 @@ Rsup sup vdd 0.1
 * 100 uA, moved to 40 uA from 27 to 42 us while the loop is frozen
 Iphoto vpd pd pwl(0 100u 27u 100u 27.1u 40u 42u 40u 42.1u 100u)
 Xfe pd in vpd vdd 0 frontend
-Xrx in out_p out_n t0 t1 t2 en vpd vdd 0 juniper_rx
+Xrx in out_p out_n t0 t1 t2 en down vpd vdd 0 juniper_rx
 Xload out_p out_n 0 outload
 Xt0 t0 vdd 0 pin level=0
 Xt1 t1 vdd 0 pin level=0
 Xt2 t2 vdd 0 pin level=1
+Xdown down vdd 0 pin level=0
 
 * LOOP ENABLE
 * follows the supply ramp, low from 25 to 47 us, 50 ps edges through 1 kOhm

@@ -40,6 +40,9 @@ Pins
    * - dcoc_en
      - digital input, 1.2 V
      - 1 closes the offset loop, 0 holds the sink gate and parks the op-amp
+   * - pd
+     - digital input, 1.2 V
+     - 1 powers the receiver down (every current off, out_p and out_n at vss), 0 in operation
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
@@ -48,8 +51,12 @@ Control register
 ----------------
 
 rx_ctrl (rtl/rx_ctrl.sv) sits in the link chip's register bus on a 100 MHz register clock and drives
-t0 to t2 and dcoc_en. A write takes effect at the rising clock edge with cfg_we high, and cfg_rdata
-always returns the register. rst_n is asynchronous and leaves code 4 with the loop closed.
+t0 to t2, dcoc_en and pd. A write takes effect at the rising clock edge with cfg_we high, and cfg_rdata
+always returns the register. rst_n clears the register at once and is released through a two-flop
+synchronizer, so the register ignores the first two rising edges after rst_n rises and takes a
+write from the third (from the fourth when rst_n rises within a flop's recovery window of an edge).
+Reset leaves code 4 with the loop closed and the receiver powered. The hl output belongs to the
+high-light mode, which is not built yet; it reads and writes but drives no pin of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +73,10 @@ always returns the register. rst_n is asynchronous and leaves code 4 with the lo
    * - cfg_we
      - input
      - write enable, sampled at the rising edge of clk
-   * - cfg_wdata[3:0]
+   * - cfg_wdata[5:0]
      - input
      - value to write
-   * - cfg_rdata[3:0]
+   * - cfg_rdata[5:0]
      - output
      - register contents
    * - trim[2:0]
@@ -78,6 +85,12 @@ always returns the register. rst_n is asynchronous and leaves code 4 with the lo
    * - dcoc_en
      - output
      - to dcoc_en
+   * - pd
+     - output
+     - to pd
+   * - hl
+     - output
+     - not connected yet
 
 .. list-table::
    :header-rows: 1
@@ -97,18 +110,57 @@ always returns the register. rst_n is asynchronous and leaves code 4 with the lo
      - 1
      - read and write
      - 1 closes the offset loop, 0 freezes it
+   * - [4]
+     - pd
+     - 0
+     - read and write
+     - 1 powers the receiver down
+   * - [5]
+     - hl
+     - 0
+     - read and write
+     - high-light mode, reserved
 
 The bench ``python3 -m juniper_rx.logic`` (the logic bench of ``signoff run`` in CI) runs rx_ctrl
 under d_cosim in ngspice, driving the model's pins through 1 kOhm with 50 ps edges. It resets the
 register, writes every code and a freeze and a re-enable on the bus, reads each back, and checks the
 pins, the model's step at each code against the model's own parameters (within 1 %), the output held
-while frozen and its return after the re-enable: 44 checks, 0 failures. A reset test in Icarus alone
-counts 0 outputs that are X or Z after reset. In the flow bench of the same run, the stock OpenROAD
-flow (``make flow``, flow/rx_ctrl.sh) routes rx_ctrl on ihp-sg13g2 in 33 cells and 486 um2 of cells
-with no router violation; timed with the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty
-one at a time, with a 5 % derate, the worst setup slack is 2.64 ns (slow) and the worst hold slack
-0.128 ns (fast). The SDC gives the bus 6 ns of each cycle outside rx_ctrl and the receiver's pins
-2 ns.
+while frozen and its return after the re-enable. It then releases rst_n 50 ps after a rising edge
+and 50 ps before one, with a word that differs from the reset value in every bit on the bus, checks
+that the first two edges take nothing, and writes the stored code 2 with the loop closed on the
+fourth edge, as the link chip does after every reset. Last, with the loop frozen it writes pd,
+checks the outputs at vss, releases pd and checks that the loop acquires within 20 us with dcoc_en
+still low and holds again once the model's wake time has run out: 85 checks, 0 failures. A
+reset test in Icarus alone, with the same releases near an edge, counts 0 outputs that are X or Z
+after reset.
+
+In the flow bench of the same run, the stock OpenROAD flow (``make flow``, flow/rx_ctrl.sh) routes
+rx_ctrl on ihp-sg13g2 in 49 cells and 818 um2 of cells with no router violation. Timed
+with the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty one at a time, with a 5 % derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Slow (ns)
+     - Fast (ns)
+   * - setup
+     - 2.625
+     - 3.310
+   * - hold
+     - 0.235
+     - 0.124
+   * - recovery of the synchronized reset
+     - 9.074
+     - 9.503
+   * - removal of the synchronized reset
+     - 0.569
+     - 0.201
+
+The SDC gives the bus 6 ns of each cycle outside rx_ctrl and the receiver's pins 2 ns. rst_n's path
+to the synchronizer's own flops is a false path, since those flops are there to take an
+asynchronous release, and every other flop's reset pin must carry a recovery and a removal check or
+the timing script stops.
 
 Electrical characteristics
 --------------------------
@@ -146,7 +198,7 @@ Photodiode bias
 ---------------
 
 vpd biases the photodiode's cathode. pdbias makes it from vdd through a PMOS feed in triode (88 um
-by 1 um, gate on vss, 133 to 214 Ohm over the corners) into a filter capacitor of 42 pF, a thin-oxide
+by 1 um, gate at vss in operation, 133 to 214 Ohm over the corners) into a filter capacitor of 42 pF, a thin-oxide
 PMOS in inversion of 880 um by 4 um (3520 um2 of gate, about 62 by 62 um with its diffusions). The
 replica of the photodiode's 100 fF on the dummy input returns to vpd, so the ripple that the filter
 leaves on vpd reaches both TIA inputs alike. The feed carries the photocurrent and the capacitor's
@@ -196,6 +248,62 @@ photodiode and the replica on vpd and the photocurrent drawn into a node at 0.55
 Supply rejection with the cathode on vpd and on a quiet node is in the electrical characteristics
 above; the quiet-cathode figure is a row of the project's own (-20 dB or less, worst of 30 samples
 at each locked corner, and on the nominal die).
+
+Power-down
+----------
+
+pd turns every current of the receiver off for a lane that the link chip does not use. A PMOS header
+of 800 um by 0.2 um feeds every block but pdbias and the power-down control from a switched supply,
+and with pd high it opens, pdbias's feed opens with it, and switches of 1 um pull out_p, out_n and
+the op-amp's output to vss. The offset loop's held state is dropped: with the op-amp's output at
+vss the sink gate drains through the hold gate, which the control keeps open. The header drops
+11 mV at slow_cold, 27 mV at tt and 48 mV at fast_hot in operation (operating points of the
+receiver at 100 uA, schematic), and every row of the specification is judged with it in place.
+
+On release the header closes over about 0.3 us, because its gate is pulled down by a weak device so
+that the switched supply's capacitance is not charged from the chip's rail in a few ns. A wake
+timer then keeps the offset loop closed whatever dcoc_en says: its node is held at vdd while pd is
+high and is discharged after the release by a copy of the bias reference of about 1/600 into
+2.3 pF, and a Schmitt trigger ends the wake at its lower threshold. The loop therefore acquires as
+it does at start-up and then follows dcoc_en again, so with dcoc_en low it holds the newly acquired
+level. At power-up the timer's node starts low and the loop follows dcoc_en, which rx_ctrl resets
+to 1.
+
+The pd bench (benches/pd.sp, in ``signoff run`` at fast_hot and slow_cold, schematic with the
+extracted core) settles the loop at 100 uA, freezes it, sets pd for 200 us, and releases it with
+dcoc_en still low. The light goes out with pd and returns 1 us after the release, because an ideal
+current source in an unbiased photodiode would drive vpd far below vss, which the photodiode's own
+junction prevents in a real one. The supply current is the average of the macro's supply over the
+last 50 us of the power-down, with the pad's ESD pair on a supply of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Supply current with pd high (uA)
+     - 0.0005
+     - 0.256
+     - 5 at fast_hot (own row)
+   * - out_p and out_n with pd high (mV)
+     - 0.0006
+     - 0.06
+     -
+   * - Wake time, release to the loop's enable falling (us)
+     - 36.6
+     - 33.2
+     -
+   * - Release to the differential output settled within 5 mV (us)
+     - 13.91
+     - 5.80
+     - 20 (own row)
+
+At tt the wake time is 35.3 us and the settling 9.2 us (``signoff sim signoff/juniper_rx.toml pd
+--corner tt``, schematic with the extracted core), and the model's wake_time takes that figure.
+Once the wake ends with dcoc_en low, the held output droops as after any freeze, by about 0.1 mV/us
+at fast_hot.
 
 Trim
 ----

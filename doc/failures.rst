@@ -623,3 +623,52 @@ Correction of the procedure
   the correction applied with the wrong sign moves the landing by only 0.14 dB, inside the budget,
   and the field rows would not catch that slip. The planted fault of the field rows is instead the
   part left at rx_ctrl's reset code.
+
+Power-down and the register's reset
+===================================
+
+These entries come from adding power-down, its wake timer and the register's reset synchronizer.
+Figures are from ``signoff sim signoff/juniper_rx.toml pd`` and ``trim`` at the corner named
+(schematic with the extracted core) unless they say otherwise.
+
+Wake timer
+----------
+
+- Failed: with the timer's discharge device at 0.5 by 16 um the wake lasted 14.3 us at fast_hot,
+  16.4 us at tt and 18.5 us at slow_cold, while the loop took 13.9 us to settle at slow_cold after
+  the release, so the wake could end before the loop had acquired.
+- Cause: the copy of the bias reference ran about twice the 40 nA estimated, because the long
+  device's threshold lies below that of the L 1 um reference.
+- Fix: L 40 um. The wake lasts 33.2, 35.3 and 36.6 us at fast_hot, tt and slow_cold, about twice
+  the slowest settling.
+
+Operating point on the switched supply
+--------------------------------------
+
+- Failed: at slow_cold every step deck of the trim stopped on "singular matrix" at a node inside a
+  trim leg of the extracted core, and ngspice.run voids such a run.
+- Cause: the core now runs from the header's drain, which the first Newton step starts at 0 V, and
+  a trim leg whose gate is off is then left without a conductance.
+- Fix: every bench's starting values put the switched supply at vdd (receiver.NODESET and the deck
+  benches' .nodeset lines).
+
+Light during power-down
+-----------------------
+
+- Failed: the pd bench's first schedule kept 100 uA of light for 1.1 us into the power-down, and
+  vpd fell to -2.3 V.
+- Cause: an ideal current source drains the 42 pF filter once pdbias's feed opens. A real
+  photodiode forward-biases and carries its own current instead.
+- Fix: the bench turns the light off with pd and back on 1 us after the release, once the feed is
+  closed again, and the datasheet gives the power-down current without light.
+
+Model's released loop
+---------------------
+
+- Failed: the model's first power-down equation pulled the loop's integrator and sink gate to 0,
+  which in the model is the loop's state at its reference photocurrent, not a sink carrying nothing.
+  It woke already near the answer, so its 20 us check would have passed with a loop that did not
+  acquire at all.
+- Fix: power-down pulls both to the level at which the model's sink carries no current, as the
+  transistors' sink gate falls to vss. Waking at 40 uA the model then shows 34 mV of offset before
+  the loop settles (logic bench).

@@ -57,6 +57,11 @@ LINES = (
     Line("dcoc_phase_margin", "Offset-loop phase margin", "20, 100 and 120 uA photocurrent, worst", 1),
     Line("startup", "Start-up settling",
          "Supply ramp and loop re-enable, to within 5 mV at 100 uA, loop on, worst", 2),
+    Line("pd_supply_current", "Supply current in power-down",
+         "pd high, no light, the last 50 us of 200 us; fast_hot alone (the project's own row)", 3),
+    Line("pd_wake_settle", "Power-down exit settling",
+         "Release of pd to within 5 mV at 100 uA, dcoc_en low; slow_cold and fast_hot (the project's "
+         "own row)", 2),
     Line("model_bandwidth", "Model bandwidth error", "Verilog-A model against the transistors, worst code", 2,
          "model against"),
     Line("model_prbs15_eye", "Model PRBS-15 eye height",
@@ -348,13 +353,18 @@ def summarize(runs, values, spec):
         return Summary(min(s[0] for s in spread.values()), spread[TYPICAL][1], max(s[2] for s in spread.values()))
 
     by_corner = locked_values(found, spec)
+    every = [value for runs_at in by_corner.values() for run in runs_at for value in run]
+    # a row of the project's own may leave out tt, and then has no typical value
+    if TYPICAL not in corners_of(spec) and not spec.get("samples"):
+        if not every:
+            raise DatasheetError(f"{spec['name']} has no value at its corners")
+        return Summary(min(every), None, max(every))
     if TYPICAL not in by_corner:
         raise DatasheetError(f"{spec['name']} is not run at {TYPICAL}")
     if spec.get("samples"):
         typical = statistics.fmean(worst(sample, low, high) for sample in by_corner[TYPICAL])
     else:
         typical = worst([value for run in by_corner[TYPICAL] for value in run], low, high)
-    every = [value for runs_at in by_corner.values() for run in runs_at for value in run]
     if corners_of(spec) == (TYPICAL,) and len(every) == 1:
         return Summary(None, typical, None)
     return Summary(min(every), typical, max(every))

@@ -11,7 +11,8 @@ SCRIPT = ROOT / "flow" / "rx_ctrl.sh"
 CORNERS = ("slow", "fast")
 STAGE = Path("ihp-sg13g2", "rx_ctrl", "base")
 
-HEADER = re.compile(r"(corner|liberty|spef) (\S+)|worst (setup|hold) slack (\S+) ns")
+CHECKS = ("setup", "hold", "recovery", "removal")
+HEADER = re.compile(r"(corner|liberty|spef) (\S+)|worst (setup|hold|recovery|removal) slack (\S+) ns")
 
 
 class FlowError(ValueError):
@@ -36,7 +37,7 @@ def _slack(text, path):
 
 
 def read_timing(path, corner):
-    """Worst setup and hold slack in ns from the timing report of one corner."""
+    """Worst setup, hold, recovery and removal slack in ns from the timing report of one corner."""
     text = _text(path)
     head = text.split("\n\n", 1)[0].splitlines()
     found = {}
@@ -48,7 +49,7 @@ def read_timing(path, corner):
         if key in found:
             raise FlowError(f"{path}: {key} given twice")
         found[key] = value
-    for key in ("corner", "liberty", "spef", "setup", "hold"):
+    for key in ("corner", "liberty", "spef") + CHECKS:
         if key not in found:
             raise FlowError(f"{path}: no {key} line")
 
@@ -57,7 +58,7 @@ def read_timing(path, corner):
         raise FlowError(f"{path}: corner {found['corner']!r} where {corner!r} was expected")
     if f"_{corner}_" not in Path(found["liberty"]).name:
         raise FlowError(f"{path}: Liberty {found['liberty']} is not the {corner} corner's")
-    return dict(setup=_slack(found["setup"], path), hold=_slack(found["hold"], path))
+    return {check: _slack(found[check], path) for check in CHECKS}
 
 
 def _metrics(path, keys):
@@ -103,12 +104,11 @@ def figures(work):
     violations = read_route(work / "logs" / STAGE / "5_2_route.json")
     cells, area = read_design(work / "logs" / STAGE / "6_report.json")
 
-    result = dict(setup_slack_ns=min(timing[corner]["setup"] for corner in CORNERS),
-                  hold_slack_ns=min(timing[corner]["hold"] for corner in CORNERS),
-                  route_violations=violations)
+    result = {f"{check}_slack_ns": min(timing[corner][check] for corner in CORNERS) for check in CHECKS}
+    result["route_violations"] = violations
     for corner in CORNERS:
-        result[f"setup_slack_{corner}_ns"] = timing[corner]["setup"]
-        result[f"hold_slack_{corner}_ns"] = timing[corner]["hold"]
+        for check in CHECKS:
+            result[f"{check}_slack_{corner}_ns"] = timing[corner][check]
     result.update(cells=cells, area_um2=area)
     return result
 

@@ -193,7 +193,7 @@ def model_ac_deck(params, vdd):
         for bit in range(3):
             level = vdd if (code >> bit) & 1 else 0
             rows.append(f"Vt{code}{bit} t{code}{bit} 0 dc {level}")
-        rows.append(f"Nrx{code} in{code} p{code} n{code} t{code}0 t{code}1 t{code}2 vdd vdd 0 jrx")
+        rows.append(f"Nrx{code} in{code} p{code} n{code} t{code}0 t{code}1 t{code}2 vdd 0 vdd 0 jrx")
         rows.append(f"Cp{code} p{code} 0 50f\nCn{code} n{code} 0 50f")
     columns = []
     lets = []
@@ -233,7 +233,7 @@ Ven en 0 dc {vdd}
 Vt0 t0 0 dc {vdd if RESET_CODE & 1 else 0}
 Vt1 t1 0 dc {vdd if RESET_CODE & 2 else 0}
 Vt2 t2 0 dc {vdd if RESET_CODE & 4 else 0}
-Nrx in out_p out_n t0 t1 t2 en vdd 0 jrx
+Nrx in out_p out_n t0 t1 t2 en 0 vdd 0 jrx
 Cp out_p 0 50f
 Cn out_n 0 50f
 .control

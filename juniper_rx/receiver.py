@@ -6,14 +6,15 @@ from pathlib import Path
 
 from juniper_rx import ngspice, rails
 
-CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias", "pdbias")
+CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias", "pdbias", "pdctl")
 
 # OPERATING POINT
 # The solver can land on a false point: an output above vdd, or a sink gate far below vss while
 # the outputs look normal. Starting values near the true levels of the outputs, the sink gate and
 # the op-amp's output lead it to the physical point, and ngspice.run voids a run in which any
-# node of any point leaves the rails.
-NODESET = ".nodeset v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62"
+# node of any point leaves the rails. The switched supply starts at vdd, because from 0 V the first
+# Newton step meets a singular matrix at a floating trim leg of the core.
+NODESET = ".nodeset v(xrx.vdds)={vdd} v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62"
 OP_CHECK = f"op\n{rails.DUMP}"
 LEVELS = ("rx_core", "juniper_rx")
 DRAWN = {"rx_core": ("tia", "ctle")}
@@ -24,7 +25,8 @@ def receiver(code):
     bits = [(code >> k) & 1 for k in range(3)]
     pins = "\n".join(f"Xt{k} t{k} vdd 0 pin level={bit}" for k, bit in enumerate(bits))
     return ("Xfe pd in vpd vdd 0 frontend\n"
-            "Xrx in out_p out_n t0 t1 t2 en vpd vdd 0 juniper_rx\n"
+            "Xrx in out_p out_n t0 t1 t2 en down vpd vdd 0 juniper_rx\n"
+            "Xdown down vdd 0 pin level=0\n"
             f"Xload out_p out_n 0 outload\n{pins}\n{NODESET}")
 
 

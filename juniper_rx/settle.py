@@ -57,13 +57,14 @@ def main(argv=None):
     parser.add_argument("--window", type=float, nargs=2, action="append", required=True,
                         metavar=("BEGIN", "END"))
     parser.add_argument("--kick", type=float, metavar="TIME", help="re-enable time, measured to the end")
+    parser.add_argument("--record", default="startup.dat", help="wrdata file in the run folder")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        data = read_wrdata(folder / "startup.dat")
+        data = read_wrdata(folder / args.record)
         t, vp, vn = data["time"], data["v(out_p)"], data["v(out_n)"]
     except (KeyError, SimulationError) as exc:
-        print(f"startup record unreadable: {exc}", file=sys.stderr)
+        print(f"{args.record} unreadable: {exc}", file=sys.stderr)
         return 1
     try:
         for begin, end in args.window:
@@ -71,7 +72,7 @@ def main(argv=None):
         if args.kick is not None:
             print(f"kick_mv = {kick(t, vp - vn, args.kick, t[-1]) * 1e3:.4g}")
     except ValueError as exc:
-        print(f"startup record does not fit the windows: {exc}", file=sys.stderr)
+        print(f"{args.record} does not fit the windows: {exc}", file=sys.stderr)
         return 1
     return 0
 

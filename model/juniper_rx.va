@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss);
-    inout in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss;
-    electrical in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss;
-    electrical tia, tia_rate, ctle_zero, ctle, ctle_rate, follower, follower_rate, amp, gate;
+module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss);
+    inout in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss;
+    electrical in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss;
+    electrical tia, tia_rate, ctle_zero, ctle, ctle_rate, follower, follower_rate, amp, gate, wake_timer;
 
     // Defaults are the model bench's fit at tt on the extracted core
     // (signoff sim signoff/juniper_rx.toml model --corner tt).
@@ -60,6 +60,10 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss);
     parameter real lpf_fp = 1.14126e+06 from (0:inf);
     parameter real gm_sink = 0.00039819 from (0:inf);
 
+    // POWER-DOWN: the loop runs closed for wake_time after pd falls, whatever dcoc_en says (s);
+    // the pd bench's wake_us at tt on the schematic
+    parameter real wake_time = 35.3e-6 from (0:inf);
+
     // SUPPLY TO EACH OUTPUT (V/V)
     parameter real psr_p = 0.380672;
     parameter real psr_n = 0.384409;
@@ -69,8 +73,11 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss);
     parameter real r_out = 1.0 from (0:inf);
     parameter real v_edge = 0.03 from (0:inf);   // width of the logic threshold
 
-    real half, b0, b1, b2, en, hold, rt, f0, q, w0, wn, wz, wp, w2, wf, wu, wl;
-    real i_photo, i_sink, v_diff, v_supply;
+    localparam real t_switch = 10e-9;   // time constant of the power-down switches
+    localparam real timer_span = 1000;   // the timer settles at 1 - timer_span
+
+    real half, b0, b1, b2, en, off, on, wake, hold, rt, f0, q, w0, wn, wz, wp, w2, wf, wu, wl;
+    real i_photo, i_sink, v_diff, v_supply, v_off;
 
     analog begin
         // trim and enable pins, smooth about half the supply
@@ -79,6 +86,8 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss);
         b1 = 0.5 * (1 + tanh((V(t1, vss) - half) / v_edge));
         b2 = 0.5 * (1 + tanh((V(t2, vss) - half) / v_edge));
         en = 0.5 * (1 + tanh((V(dcoc_en, vss) - half) / v_edge));
+        off = 0.5 * (1 + tanh((V(pd, vss) - half) / v_edge));
+        on = 1 - off;
 
         // code tables weighted by the bits, exact at every whole code
         rt = (1 - b2) * ((1 - b1) * ((1 - b0) * rt0 + b0 * rt1) + b1 * ((1 - b0) * rt2 + b0 * rt3))
@@ -117,17 +126,28 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, vdd, vss);
         I(follower) <+ ddt(V(follower)) / wf - V(follower_rate);
         I(follower_rate) <+ ddt(V(follower_rate)) / wf + V(follower_rate) / buf_q + V(follower) - buf_gain * V(ctle);
 
-        // outputs: the main half falls with light, the dummy half holds its level
+        // outputs: the main half falls with light, the dummy half holds its level; in power-down
+        // a switch pulls both to vss
         v_supply = V(vdd, vss) - vdd_ref;
-        I(out_n, vss) <+ (V(out_n, vss) - (vout_n0 - V(follower) + psr_n * v_supply)) / r_out;
-        I(out_p, vss) <+ (V(out_p, vss) - (vout_p0 + psr_p * v_supply)) / r_out;
+        I(out_n, vss) <+ (V(out_n, vss) - on * (vout_n0 - V(follower) + psr_n * v_supply)) / r_out;
+        I(out_p, vss) <+ (V(out_p, vss) - on * (vout_p0 + psr_p * v_supply)) / r_out;
+
+        // wake timer: held at 1 in power-down, then down through 0 at wake_time
+        // A ramp clamped at 0 leaves the operating point without a slope to solve on, so the
+        // ramp runs on and levels out far below 0 instead; it is 0.05 % slow at 0.
+        I(wake_timer) <+ wake_time * ddt(V(wake_timer)) + on * (1 - (1 - V(wake_timer)) / timer_span)
+                         + off * wake_time / t_switch * (V(wake_timer) - 1);
+        wake = 0.5 * (1 + tanh(V(wake_timer) / 0.01));
 
         // offset loop: integrator int_a0 / (1 + s int_a0/wu), then 1 / (1 + s/wl) to the sink gate
         // dcoc_en low stops both, so the sink gate holds and the op-amp does not wind up; a leak
-        // of 1e-9 of the closed loop's terms keeps a DC solution with the loop frozen
-        hold = en + 1e-9;
+        // of 1e-9 of the closed loop's terms keeps a DC solution with the loop frozen. Power-down
+        // stops both too and pulls them to where the sink carries nothing, as the transistors'
+        // sink gate falls to vss, so that the loop acquires afresh on waking.
+        hold = on * max(en, wake) + 1e-9;
+        v_off = -i_ref / gm_sink;
         v_diff = V(out_p, vss) - V(out_n, vss) - (vout_p0 - vout_n0);
-        I(amp) <+ ddt(V(amp)) / wu + hold * (V(amp) / int_a0 - v_diff);
-        I(gate) <+ ddt(V(gate)) / wl + hold * (V(gate) - V(amp));
+        I(amp) <+ ddt(V(amp)) / wu + hold * (V(amp) / int_a0 - v_diff) + off * (V(amp) - v_off) / (wu * t_switch);
+        I(gate) <+ ddt(V(gate)) / wl + hold * (V(gate) - V(amp)) + off * (V(gate) - v_off) / (wl * t_switch);
     end
 endmodule

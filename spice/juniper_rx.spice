@@ -23,30 +23,42 @@ XW3 pn vss cparasitic c=2f
 XW4 pg vss cparasitic c=5f
 .ends pedestal
 
-.subckt juniper_rx in out_p out_n t0 t1 t2 dcoc_en vpd vdd vss
+.subckt juniper_rx in out_p out_n t0 t1 t2 dcoc_en pd vpd vdd vss
+
+* POWER SWITCH
+* Every block but the control and pdbias runs from vdds, so one header turns their currents off.
+* 13.7 mA at fast_hot drops about 45 mV across it, 2.2 mA at slow_cold about 10 mV.
+XHDR vdds gate vdd vdd sg13_lv_pmos w=800u l=0.2u ng=40 as=149p ad=142p ps=913u pd=840u ; L 0.2 um leaks a quarter of L 0.13 um when off
+XCTL pd dcoc_en nb gate down en vdd vss pdctl
 
 * SIGNAL PATH
-XCORE in rep cn cp sg pg t0 t1 t2 vpd vdd vss rx_core
+XCORE in rep cn cp sg pg t0 t1 t2 vpd vdds vss rx_core
 
 * REPLICA OF THE ESD PAIR
 * the dummy input's copy of the pad's diodes, kept out of the drawn core
 XDUP vdd rep vss diodevdd_2kv
 XDDN vdd rep vss diodevss_2kv
-XBN cn out_n nb vdd vss outbuf
-XBP cp out_p nb vdd vss outbuf
+XBN cn out_n nb vdds vss outbuf
+XBP cp out_p nb vdds vss outbuf
+
+* POWER-DOWN LEVEL
+* the outputs at vss, and the op-amp's output, so the held sink gate drains through the open hold gate
+XZP out_p down vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZN out_n down vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZA ao down vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OFFSET LOOP
 * 20 kOhm isolation keeps the op-amp's input capacitance off the outputs
 XRIP out_p rp vss rppd w=0.5u l=38u
 XRIN out_n rn vss rppd w=0.5u l=38u
-XAMP ap an ao nb vdd vss dcoc_amp
-XLPF ao sg dcoc_en vdd vss dcoc_lpf
+XAMP ap an ao nb vdds vss dcoc_amp
+XLPF ao sg en vdds vss dcoc_lpf
 
 * PARKING
 * While the loop holds, the op-amp's inputs keep their last levels on XCP and XCN, and XCF feeds its
 * output back to the inverting input, so it holds its output at the held sink gate, offset included.
-XSP rp dcoc_en ap vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; equal gates, so their charge lands as common mode
-XSN rn dcoc_en an vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSP rp en ap vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; equal gates, so their charge lands as common mode
+XSN rn en an vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCP ap vss cap_cmim w=26u l=26u ; 1 pF, equal to XCN and XCF together
 XCN an vss cap_cmim w=24.5u l=24.5u
 * 0.1 pF gives a parked loop gain of 0.09 times the op-amp's. A larger one couples the outputs'
@@ -54,13 +66,13 @@ XCN an vss cap_cmim w=24.5u l=24.5u
 XCF ao an cap_cmim w=8.2u l=8.2u
 
 * BIAS
-XBIAS nb vdd vss bias
-XPED pg vdd vss pedestal
+XBIAS nb vdds vss bias
+XPED pg vdds vss pedestal
 
 * PHOTODIODE BIAS
 * The cathode bonds to vpd, and the replica's photodiode capacitor returns there too, so the ripple
-* left on vpd reaches both inputs alike.
-XPDB vpd vdd vss pdbias
+* left on vpd reaches both inputs alike. The feed opens with the header.
+XPDB vpd gate vdd vss pdbias
 
 * WIRE LOADS
 XW0 cn vss cparasitic c=15f
@@ -73,4 +85,5 @@ XW6 nb vss cparasitic c=40f
 XW7 pg vss cparasitic c=20f
 XW8 rp vss cparasitic c=5f
 XW9 rn vss cparasitic c=5f
+XW10 vdds vss cparasitic c=50f
 .ends juniper_rx

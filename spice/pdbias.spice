@@ -1,7 +1,7 @@
-.subckt pdbias vpd vdd vss
+.subckt pdbias vpd off vdd vss
 
 * FEED
-XMF vpd vss vdd vdd sg13_lv_pmos w=88u l=1u ng=22 as=17.92p ad=16.72p ps=105u pd=96.36u ; triode, 133 to 214 Ohm over the corners, vpd 0.76 V at 1.1 mA at slow_hot; L 1 um spreads less than short L
+XMF vpd off vdd vdd sg13_lv_pmos w=88u l=1u ng=22 as=17.92p ad=16.72p ps=105u pd=96.36u ; triode, 133 to 214 Ohm over the corners, vpd 0.76 V at 1.1 mA at slow_hot; L 1 um spreads less than short L
 
 * FILTER CAPACITOR
 * A PMOS in inversion draws a fifth of the gate current of an NMOS of the same area at tt, a ninth at fast_hot.

@@ -85,6 +85,11 @@ def test_electrical_known_answers(case):
     assert figures("Offset-loop phase margin") == ["80.0", "81.0", "85.0"]
     assert figures("Start-up settling") == ["0.00", "9.50", "14.00"]
 
+    # rows without tt have no typ; the settling's least and greatest in both orders of the corners
+    assert figures("Supply current in power-down") == ["0.256", "—", "0.256"]
+    assert rows["Supply current in power-down"][5] == "≤ 5"
+    assert figures("Power-down exit settling") == ["5.80", "—", "13.90"]
+
     assert figures("Model bandwidth error") == ["-3.50", "-3.50", "4.00"]
     assert rows["Model bandwidth error"][6] == "signoff run, model against extracted core"
     assert figures("Model PRBS-15 eye height") == ["8.00", "10.00", "12.00"]

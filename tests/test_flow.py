@@ -23,8 +23,8 @@ def work(folder, slow="slow.rpt", fast="fast.rpt", route="route.json", design="d
 
 
 def test_timing_known_answer():
-    assert read_timing(CASES / "slow.rpt", "slow") == dict(setup=2.5, hold=0.3)
-    assert read_timing(CASES / "fast.rpt", "fast") == dict(setup=3.25, hold=0.12)
+    assert read_timing(CASES / "slow.rpt", "slow") == dict(setup=2.5, hold=0.3, recovery=8.9, removal=0.45)
+    assert read_timing(CASES / "fast.rpt", "fast") == dict(setup=3.25, hold=0.12, recovery=9.1, removal=0.21)
 
 
 def test_route_and_design_known_answer():
@@ -38,30 +38,37 @@ def test_figures_known_answer(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines() == [
         "setup_slack_ns = 2.5000",
         "hold_slack_ns = 0.1200",
+        "recovery_slack_ns = 8.9000",
+        "removal_slack_ns = 0.2100",
         "route_violations = 0",
         "setup_slack_slow_ns = 2.5000",
         "hold_slack_slow_ns = 0.3000",
+        "recovery_slack_slow_ns = 8.9000",
+        "removal_slack_slow_ns = 0.4500",
         "setup_slack_fast_ns = 3.2500",
         "hold_slack_fast_ns = 0.1200",
+        "recovery_slack_fast_ns = 9.1000",
+        "removal_slack_fast_ns = 0.2100",
         "cells = 33",
         "area_um2 = 486.3",
     ]
 
 
-def test_worst_corner_in_both_orders(tmp_path):
-    # slow worse in setup, fast worse in hold
-    result = figures(work(tmp_path / "a"))
-    assert (result["setup_slack_ns"], result["hold_slack_ns"]) == (2.5, 0.12)
+def worst(result):
+    return tuple(result[f"{check}_slack_ns"] for check in ("setup", "hold", "recovery", "removal"))
 
-    # fast worse in setup, slow worse in hold
-    result = figures(work(tmp_path / "b", fast="fast_tight.rpt"))
-    assert (result["setup_slack_ns"], result["hold_slack_ns"]) == (1.75, 0.3)
+
+def test_worst_corner_in_both_orders(tmp_path):
+    # slow worse in setup and recovery, fast worse in hold and removal
+    assert worst(figures(work(tmp_path / "a"))) == (2.5, 0.12, 8.9, 0.21)
+
+    # fast worse in setup and recovery, slow worse in hold and removal
+    assert worst(figures(work(tmp_path / "b", fast="fast_tight.rpt"))) == (1.75, 0.3, 8.4, 0.45)
 
 
 def test_negative_slack_stays_negative(tmp_path):
     result = figures(work(tmp_path, slow="slow_violated.rpt"))
-    assert result["setup_slack_ns"] == -0.4321
-    assert result["hold_slack_ns"] == -0.0123
+    assert worst(result) == (-0.4321, -0.0123, -0.2345, -0.0456)
 
 
 def test_route_violations_reported(tmp_path):
@@ -75,6 +82,11 @@ def test_route_violations_reported(tmp_path):
     dict(design=None),
     dict(slow="slow_garbled.rpt"),
     dict(slow="slow_no_hold.rpt"),
+    dict(slow="slow_no_recovery.rpt"),
+    dict(slow="slow_no_removal.rpt"),
+    dict(slow="slow_garbled_recovery.rpt"),
+    dict(slow="slow_removal_nan.rpt"),
+    dict(slow="slow_removal_twice.rpt"),
     dict(slow="slow_stray_line.rpt"),
     dict(slow="slow_infinite.rpt"),
     dict(slow="slow_fast_liberty.rpt"),

@@ -127,3 +127,15 @@ def test_kick_outside_record_fails_in_main(tmp_path, monkeypatch):
     (tmp_path / "startup.dat").write_text("time v(out_p) v(out_n)\n" + rows + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["--window", "0", "5e-6", "--kick", "20e-6"]) != 0
+
+
+def test_main_reads_the_named_record(tmp_path, monkeypatch, capsys):
+    t = np.linspace(0, 40e-6, 4001)
+    diff = np.where(t < 20e-6, 0.0, -decay(1e-6, 0.1, t - 20e-6))
+    rows = "\n".join(f"{time:.9g} {0.3 + d / 2:.9g} {0.3 - d / 2:.9g}" for time, d in zip(t, diff))
+    (tmp_path / "pd.dat").write_text("time v(out_p) v(out_n)\n" + rows + "\n")
+    (tmp_path / "startup.dat").write_text("time v(out_p) v(out_n)\n0 0.3 0.3\n40e-6 0.3 0.3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--record", "pd.dat", "--window", "20e-6", "40e-6"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(np.log(20), rel=2e-2)
+    assert main(["--record", "missing.dat", "--window", "20e-6", "40e-6"]) != 0

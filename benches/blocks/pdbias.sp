@@ -7,7 +7,7 @@ Vsup sup 0 dc {vdd} ac 1
 Rsup sup vdd 0.1
 
 * BIAS
-Xpdbias vpd vdd 0 pdbias
+Xpdbias vpd 0 vdd 0 pdbias
 
 * PHOTODIODE AND TIA INPUT
 * the main photodiode and the dummy input's replica both return to vpd

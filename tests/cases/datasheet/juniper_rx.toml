@@ -103,6 +103,22 @@ max = 20
 unit = "us"
 
 [[spec]]
+name = "pd_supply_current"
+figure = "pd.pd_supply_ua"
+max = 5
+unit = "uA"
+corners = ["fast_hot"]
+reason = "typed case"
+
+[[spec]]
+name = "pd_wake_settle"
+figure = "pd.settle_us"
+max = 20
+unit = "us"
+corners = ["fast_hot", "slow_cold"]
+reason = "typed case"
+
+[[spec]]
 name = "model_bandwidth"
 figure = "model.bw_error_pct"
 min = -10

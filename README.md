@@ -22,6 +22,8 @@ at the TIA input. R_F has a 3-bit trim and the loop has an enable pin.
   pedestal sink of 30 uA, replica of the input capacitance
 
  t0..t2 ── both TIAs     bias ── op-amp, output sinks     pedestal ── its own V_GS over R reference
+
+ pd ── pdctl ── header: every block but pdbias and pdctl runs from the switched supply
 ```
 
 The main path inverts three times and falls with light, so it is out_n; out_p − out_n rises with
@@ -47,6 +49,13 @@ holds 59.80 to 60.34 dBOhm over the box at every process (field bench of the CI 
 core). rx_ctrl resets to code 4,
 so the link chip stores the code found at test and writes it after every reset.
 
+A lane that the link chip does not use is powered down with pd. A PMOS header opens the supply of
+every block but pdbias and the power-down control, pdbias's feed opens with it, and the outputs sit
+at vss. The loop's held state is dropped, and on release a wake timer keeps the loop closed for 33
+to 37 us whatever dcoc_en says, so it acquires as at start-up and then follows dcoc_en. rx_ctrl
+holds the trim, dcoc_en, pd and a reserved bit for the high-light mode, and releases its reset
+through a two-flop synchronizer.
+
 ## Pins
 
 | Pin | Kind | Range and load |
@@ -56,6 +65,7 @@ so the link chip stores the code found at test and writes it after every reset.
 | out_p, out_n | analog outputs | common mode 0.15 to 0.45 V, 50 fF each |
 | t0, t1, t2 | digital inputs, 1.2 V | R_F trim code; 0 lowest R_F, 7 highest |
 | dcoc_en | digital input, 1.2 V | 1 closes the offset loop, 0 holds it |
+| pd | digital input, 1.2 V | 1 powers the receiver down, outputs at vss |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
@@ -106,9 +116,12 @@ whole set of characteristics, the register map and the model's parameters are in
 | Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 58.76 to 61.41 | stretch |
 | Chain offset referred to the input, sigma (uA) | printed | tt (2.37 to 2.97 over the corners) | 2.57 | stretch |
 | Model bandwidth against the transistors, every code (%) | ±10 | fast_hot | −3.19 | met |
-| Control register bench failures (44 checks) | 0 | no corner | 0 | met |
+| Supply current with pd high (uA) | ≤ 5 (own row) | fast_hot | 0.256 | met |
+| Release of pd to the output settled within 5 mV, dcoc_en low (us) | ≤ 20 (own row) | slow_cold, fast_hot | 13.91, 5.80 | met |
+| Control register bench failures (85 checks) | 0 | no corner | 0 | met |
 | Outputs unknown after reset in Icarus | 0 | no corner | 0 | met |
-| Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | 2.64, 0.128 | met |
+| Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | 2.63, 0.124 | met |
+| Recovery and removal slack of the synchronized reset (ns) | ≥ 0 (own rows) | slow, fast | 9.07, 0.201 | met |
 | Router violations of rx_ctrl | 0 | | 0 | met |
 | Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | 9.93 | stretch, met |
 | Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | 8.31 | stretch |
@@ -188,7 +201,7 @@ means that everything that failed is in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, pdbias, juniper_rx (with the pedestal reference) |
+| spice/ | one hand-written subcircuit per block: tia, ctle, rx_core, outbuf, dcoc_amp, dcoc_lpf, bias, pdbias, pdctl (power-down control and wake timer), juniper_rx (with the pedestal reference and the power switch) |
 | layout/ | the script that draws rx_core from the kit's PCells, and its netlist reader |
 | benches/ | ngspice decks of the benches, one short deck a block in benches/blocks/, the shared front end (photodiode, bond wire, ESD pair, pad), and the control register's cosimulation wrapper and reset test in benches/logic/ |
 | juniper_rx/ | the sizing tables and sweeps, the production trim procedure, the model fit and its bench, the control register's bench, the measurement code and the record generators |
