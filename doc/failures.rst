@@ -646,11 +646,20 @@ Operating point on the switched supply
 --------------------------------------
 
 - Failed: at slow_cold every step deck of the trim stopped on "singular matrix" at a node inside a
-  trim leg of the extracted core, and ngspice.run voids such a run.
-- Cause: the core now runs from the header's drain, which the first Newton step starts at 0 V, and
-  a trim leg whose gate is off is then left without a conductance.
-- Fix: every bench's starting values put the switched supply at vdd (receiver.NODESET and the deck
-  benches' .nodeset lines).
+  trim leg of the extracted core, and ngspice.run voids such a run. With the switched supply
+  started at vdd the trim ran, but the stability bench then met the same warning at the op-amp's
+  Miller resistor after each reset at slow_cold, and without that start at trim legs at tt and
+  slow_cold.
+- Cause: the core now runs from the header's drain. The first Newton step of an operating point
+  leaves a node that only off devices reach without a conductance, and which node that is depends
+  on the starting values.
+- Attempts: the switched supply started at vdd in every bench (kept, it helps the trim); the
+  stability decks straight to gmin stepping (``.option noopiter``), which ran but moved the faulted
+  copy of swapped_opamp_inputs onto other operating points.
+- Fix: ``rshunt=1e12`` in the [spice] options of signoff/juniper_rx.toml and
+  signoff/juniper_rx_macro.toml, 1 TOhm from every node to ground. It carries 1 pA at 1 V, against
+  nA of leakage at the hold node, and moved the TIA's loop gain by under 0.1 % in the run
+  compared.
 
 Light during power-down
 -----------------------
@@ -672,3 +681,31 @@ Model's released loop
 - Fix: power-down pulls both to the level at which the model's sink carries no current, as the
   transistors' sink gate falls to vss. Waking at 40 uA the model then shows 34 mV of offset before
   the loop settles (logic bench).
+
+Synchronizer fault in the logic bench
+-------------------------------------
+
+- Failed: with one synchronizer flop the register took the bench's scrambled word on the second
+  edge after a release, which set pd for 20 ns before the stored code cleared it. The model's
+  outputs and loop switched within a few ps of that pulse, ngspice cut its time step after Icarus
+  had gone past the next edge, and the run stopped on "time reversal in Icarus Shim VPI". The
+  fault then counted as not caught, since a run that stops is no failed check (first clean CI run
+  of this change).
+- Fix: the model's power-down follows its pin through a 10 ns lag, as the header's gate ramps in
+  the transistors. The faulted bench now runs through and reports 10 failures (the held-edge
+  checks), and the bench without the fault still passes its 85 checks.
+
+Latched loop with no value
+--------------------------
+
+- Failed: the faulted copy of swapped_opamp_inputs latched at slow_cold and 100 uA with the op-amp's
+  output at the switched supply (1.067 V) and the outputs 193 mV apart. |T| stayed below 1 with a
+  positive real part, and the margin measurement gave no value there, which leaves
+  dcoc_phase_margin unmeasured rather than failed, so the fault check would not count the fault as
+  caught (``signoff sim ... stability`` on the faulted copy).
+- Cause: the measurement read a latched loop's margin from the sign of T alone, and a loop railed
+  high can show either sign once its gain has collapsed.
+- Fix: a loop whose |T| stays below 1 over the whole sweep has no gain at its operating point and
+  reads 0 deg; one whose |T| stays above 1 still cannot be judged. The faulted copy now reads -95.7
+  to 0 deg over the three corners, and the design's margins are unchanged (80.99 deg at worst).
+

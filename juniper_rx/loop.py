@@ -194,8 +194,10 @@ def phase_margin(freq, T):
     A loop whose T is negative at the lowest frequency is positive feedback. Where it
     has no crossing (a latched loop, whose small-signal gain has collapsed) the margin
     is read from the phase at the lowest frequency, 180 deg plus that phase, about 0, so
-    that it fails like any other positive-feedback loop. A negative-feedback loop with
-    no crossing is not regulating anything and cannot be judged.
+    that it fails like any other positive-feedback loop. A loop of either sign whose |T|
+    stays below 1 over the whole sweep has no gain at its operating point (latched or
+    railed) and reads 0 deg. A loop whose |T| stays above 1 was swept too narrowly and
+    cannot be judged.
     """
     found = crossings(freq, T)
     if found:
@@ -205,6 +207,8 @@ def phase_margin(freq, T):
         # phase at the lowest frequency, in (-270, 90] deg as in crossings
         phase = np.degrees(np.angle(T[0]))
         return float(180 + (phase - 360 if phase > 90 else phase))
+    if np.all(np.abs(T) < 1):
+        return 0.0
     raise ValueError("|T| never crosses 1 in the sweep")
 
 

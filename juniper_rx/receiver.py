@@ -12,8 +12,7 @@ CELLS = ("tia", "ctle", "outbuf", "dcoc_amp", "dcoc_lpf", "bias", "pdbias", "pdc
 # The solver can land on a false point: an output above vdd, or a sink gate far below vss while
 # the outputs look normal. Starting values near the true levels of the outputs, the sink gate and
 # the op-amp's output lead it to the physical point, and ngspice.run voids a run in which any
-# node of any point leaves the rails. The switched supply starts at vdd, because from 0 V the first
-# Newton step meets a singular matrix at a floating trim leg of the core.
+# node of any point leaves the rails. The switched supply starts at vdd.
 NODESET = ".nodeset v(xrx.vdds)={vdd} v(out_p)=0.3 v(out_n)=0.3 v(xrx.sg)=0.62 v(xrx.ao)=0.62 v(xrx.xamp.zero)=0.62"
 OP_CHECK = f"op\n{rails.DUMP}"
 LEVELS = ("rx_core", "juniper_rx")

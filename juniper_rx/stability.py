@@ -93,17 +93,14 @@ def deck(setting, name, code, current):
         netlist = loop.insert_probe(netlist, f"{subckt}_tian", net, name)
     else:
         netlist = loop.insert_probe(netlist, "rx_core", net, name)
-    # After each reset the first Newton step meets a singular matrix at the Miller zero's resistor
-    # at slow_cold, since the op-amp runs from the switched supply, so every operating point goes
-    # straight to gmin stepping
-    params = ".param en_level=1\n.option noopiter"
+    params = ".param en_level=1"
     control = ["set num_threads=1", OP_CHECK]
     if name in PARKED:
         netlist = hold(netlist)
-        params += "\n.param hold_r=1e12 hold_rl=1e12 " + " ".join(f"hold_{net}=0" for net in HELD_NETS)
+        params += " hold_r=1e12 hold_rl=1e12 " + " ".join(f"hold_{net}=0" for net in HELD_NETS)
         # the tied operating point's first Newton step meets a singular matrix, at the Miller zero
-        # node or at a trim leg of the drawn core, so it starts there
-        params += "\n.nodeset v(xrx.xamp.zero)=0.5"
+        # node or at a trim leg of the drawn core, so it starts there and goes straight to gmin stepping
+        params += "\n.nodeset v(xrx.xamp.zero)=0.5\n.option noopiter"
         control = ["set num_threads=1"] + hold_control()
     control = "\n".join(control + loop.tian_control(name, path, sweep, net=net))
     body = f"""{loop.PARAMS}

@@ -4,7 +4,7 @@
 module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss);
     inout in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss;
     electrical in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss;
-    electrical tia, tia_rate, ctle_zero, ctle, ctle_rate, follower, follower_rate, amp, gate, wake_timer;
+    electrical tia, tia_rate, ctle_zero, ctle, ctle_rate, follower, follower_rate, amp, gate, wake_timer, down;
 
     // Defaults are the model bench's fit at tt on the extracted core
     // (signoff sim signoff/juniper_rx.toml model --corner tt).
@@ -86,7 +86,10 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss);
         b1 = 0.5 * (1 + tanh((V(t1, vss) - half) / v_edge));
         b2 = 0.5 * (1 + tanh((V(t2, vss) - half) / v_edge));
         en = 0.5 * (1 + tanh((V(dcoc_en, vss) - half) / v_edge));
-        off = 0.5 * (1 + tanh((V(pd, vss) - half) / v_edge));
+        // power-down follows its pin through t_switch, as the header's gate ramps; a pin pulse
+        // of a few ns otherwise switched the whole model at once and stalled the time step
+        I(down) <+ t_switch * ddt(V(down)) + V(down) - 0.5 * (1 + tanh((V(pd, vss) - half) / v_edge));
+        off = min(max(V(down), 0), 1);
         on = 1 - off;
 
         // code tables weighted by the bits, exact at every whole code

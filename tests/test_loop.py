@@ -149,17 +149,26 @@ def test_latched_loop_reads_its_sign():
     freq = np.logspace(0, 9, 91)
     small = 1e-5 / (1 + 1j * freq / 1e4)
     assert loop.phase_margin(freq, -small) == pytest.approx(0.0, abs=0.1)
+    assert loop.phase_margin(freq, -small * np.exp(0.2j)) == pytest.approx(np.degrees(0.2), abs=0.1)
+
+
+def test_loop_without_gain_reads_zero():
+    # a loop railed at its operating point, negative feedback but |T| below 1 at every frequency
+    freq = np.logspace(0, 9, 91)
+    small = 1e-5 / (1 + 1j * freq / 1e4)
+    assert loop.phase_margin(freq, small) == 0.0
+    # one point of |T| at 1 or above without a crossing is a sweep that cannot be judged
+    above = small.copy()
+    above[:] = 2.0
     with pytest.raises(ValueError):
-        loop.phase_margin(freq, small)
+        loop.phase_margin(freq, above)
 
 
-@pytest.mark.parametrize("damage", ["no_crossing", "above", "nan", "falling", "length", "zero_freq"])
+@pytest.mark.parametrize("damage", ["above", "nan", "falling", "length", "zero_freq"])
 def test_margin_rejects(damage):
     freq = np.logspace(3, 9, 61)
     T = 1e6 / freq * np.exp(-1.5j)
-    if damage == "no_crossing":
-        T = T / 1e7
-    elif damage == "above":
+    if damage == "above":
         T = T * 1e7
     elif damage == "nan":
         T[5] = np.nan

@@ -55,11 +55,17 @@ def fake_margin(monkeypatch, tmp_path, T):
     return stability.margin(Setting(), "tia_main", 4, 20e-6)
 
 
-def test_a_loop_that_never_crosses_gives_no_margin(monkeypatch, tmp_path):
+def test_a_loop_that_stays_above_unity_gives_no_margin(monkeypatch, tmp_path):
     import math
-    pm, reason = fake_margin(monkeypatch, tmp_path, lambda f: 0.5 / (1 + 1j * f / 1e6))
+    pm, reason = fake_margin(monkeypatch, tmp_path, lambda f: 2.0 + 0 * f)
     assert math.isnan(pm)
     assert "never crosses" in reason
+
+
+def test_a_loop_without_gain_reads_zero(monkeypatch, tmp_path):
+    pm, reason = fake_margin(monkeypatch, tmp_path, lambda f: 0.5 / (1 + 1j * f / 1e6))
+    assert pm == 0.0
+    assert reason == ""
 
 
 def test_a_one_pole_loop_keeps_its_margin(monkeypatch, tmp_path):
