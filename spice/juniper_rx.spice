@@ -27,8 +27,10 @@ XW4 pg vss cparasitic c=5f
 
 * POWER SWITCH
 * Every block but the control and pdbias runs from vdds, so one header turns their currents off.
-* 13.7 mA at fast_hot drops about 45 mV across it, 2.2 mA at slow_cold about 10 mV.
-XHDR vdds gate vdd vdd sg13_lv_pmos w=800u l=0.2u ng=40 as=149p ad=142p ps=913u pd=840u ; L 0.2 um leaks a quarter of L 0.13 um when off
+* At ss, 1.08 V, 0 C the chain's bandwidth falls about 3 % for 10 mV less supply, so the header
+* drops 3 mV there (2.2 mA) and 15 mV at fast_hot (13.7 mA). L 0.3 um gives the least leakage for
+* its resistance: 1.7 uA at fast_hot.
+XHDR vdds gate vdd vdd sg13_lv_pmos w=4000u l=0.3u ng=200 as=717p ad=710p ps=4391u pd=4200u
 XCTL pd dcoc_en nb gate down en vdd vss pdctl
 
 * SIGNAL PATH
