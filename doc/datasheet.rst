@@ -175,14 +175,14 @@ leaves the 5 mV band.
 
 The noise density and the response at each corner are below, drawn by the plot steps of ``make
 plots`` from the CI run's trim bench at the three corners (extracted core). slow_cold peaks by
-2.1 dB near 0.6 GHz at its trimmed code.
+1.8 dB near 0.55 GHz at its trimmed code.
 
 .. image:: response.png
 
 .. image:: noise_density.png
 
 The eye at fast_hot, the corner with the least eye over noise, is the CI run's eye bench at that
-corner (extracted core), drawn by the plot step of ``make eye CORNER=fast_hot``: 8.63 mV of eye
+corner (extracted core), drawn by the plot step of ``make eye CORNER=fast_hot``: 8.57 mV of eye
 height over 0.53 mVrms of noise, 0 bit errors.
 
 .. image:: eye_fast_hot.png
@@ -253,15 +253,16 @@ Power-down
 ----------
 
 pd turns every current of the receiver off for a lane that the link chip does not use. A PMOS header
-of 800 um by 0.2 um feeds every block but pdbias and the power-down control from a switched supply,
-and with pd high it opens, pdbias's feed opens with it, and switches of 1 um pull out_p, out_n and
-the op-amp's output to vss. The offset loop's held state is dropped: with the op-amp's output at
-vss the sink gate drains through the hold gate, which the control keeps open. The header drops
-11 mV at slow_cold, 27 mV at tt and 48 mV at fast_hot in operation (operating points of the
-receiver at 100 uA, schematic), and every row of the specification is judged with it in place.
+of 4000 um by 0.3 um feeds every block but pdbias and the power-down control from a switched
+supply, and with pd high it opens, pdbias's feed opens with it, and switches of 1 um pull out_p,
+out_n and the op-amp's output to vss. The offset loop's held state is dropped: with the op-amp's
+output at vss the sink gate drains through the hold gate, which the control keeps open. The header
+drops 3 mV at slow_cold, 8 mV at tt and 16 mV at fast_hot in operation (operating points of the
+receiver at 100 uA, schematic), and every row of the specification is judged with it in place. It
+is that wide because the chain's bandwidth at slow_cold falls about 3 % for 10 mV less supply.
 
-On release the header closes over about 0.3 us, because its gate is pulled down by a weak device so
-that the switched supply's capacitance is not charged from the chip's rail in a few ns. A wake
+On release the switched supply rises in about 0.15 us, because the header's gate is pulled down by
+a weak device so that the supply's capacitance is not charged from the chip's rail in a few ns. A wake
 timer then keeps the offset loop closed whatever dcoc_en says: its node is held at vdd while pd is
 high and is discharged after the release by a copy of the bias reference of about 1/600 into
 2.3 pF, and a Schmitt trigger ends the wake at its lower threshold. The loop therefore acquires as
@@ -284,23 +285,23 @@ last 50 us of the power-down, with the pad's ESD pair on a supply of its own.
      - fast_hot
      - Limit
    * - Supply current with pd high (uA)
-     - 0.0005
-     - 0.256
+     - 0.0015
+     - 0.72
      - 5 at fast_hot (own row)
    * - out_p and out_n with pd high (mV)
-     - 0.0006
-     - 0.06
+     - 0.0008
+     - 0.18
      -
    * - Wake time, release to the loop's enable falling (us)
-     - 36.6
-     - 33.2
+     - 36.5
+     - 32.5
      -
    * - Release to the differential output settled within 5 mV (us)
-     - 13.91
-     - 5.80
+     - 13.73
+     - 5.64
      - 20 (own row)
 
-At tt the wake time is 35.3 us and the settling 9.2 us (``signoff sim signoff/juniper_rx.toml pd
+At tt the wake time is 34.9 us and the settling 9.1 us (``signoff sim signoff/juniper_rx.toml pd
 --corner tt``, schematic with the extracted core), and the model's wake_time takes that figure.
 Once the wake ends with dcoc_en low, the held output droops as after any freeze, by about 0.1 mV/us
 at fast_hot.
@@ -335,7 +336,7 @@ dBOhm, from the trim bench of the CI run (extracted core):
    * - tt
      - 58.36
      - 58.80
-     - 59.27
+     - 59.26
      - 59.75
      - 60.26
      - 60.80
@@ -344,19 +345,19 @@ dBOhm, from the trim bench of the CI run (extracted core):
      - 4
      - 60.19
    * - slow_cold
-     - 59.08
-     - 59.53
-     - 60.02
-     - 60.52
-     - 61.05
-     - 61.60
-     - 62.20
-     - 62.81
-     - 2
-     - 60.34
+     - 59.06
+     - 59.51
+     - 60.01
+     - 60.50
+     - 61.03
+     - 61.58
+     - 62.18
+     - 62.79
+     - 3
+     - 60.84
    * - fast_hot
      - 57.20
-     - 57.62
+     - 57.63
      - 58.08
      - 58.55
      - 59.04
@@ -364,48 +365,50 @@ dBOhm, from the trim bench of the CI run (extracted core):
      - 60.13
      - 60.72
      - 6
-     - 59.84
+     - 59.85
    * - slow_cold at 85 C
-     - 59.04
-     - 59.47
-     - 59.93
-     - 60.40
-     - 60.90
-     - 61.42
-     - 61.98
-     - 62.55
+     - 59.02
+     - 59.45
+     - 59.91
+     - 60.38
+     - 60.88
+     - 61.40
+     - 61.95
+     - 62.53
      - 3
-     - 60.45
+     - 60.44
    * - fast_hot at 0 C
-     - 57.23
-     - 57.67
-     - 58.13
-     - 58.62
-     - 59.13
-     - 59.67
-     - 60.25
-     - 60.87
+     - 57.24
+     - 57.68
+     - 58.14
+     - 58.63
+     - 59.14
+     - 59.68
+     - 60.26
+     - 60.88
      - 6
-     - 60.07
+     - 60.09
    * - fast_hot at 1.08 V
-     - 57.09
-     - 57.52
-     - 57.97
-     - 58.44
-     - 58.94
-     - 59.46
-     - 60.01
-     - 60.60
+     - 57.08
+     - 57.51
+     - 57.96
+     - 58.43
+     - 58.92
+     - 59.44
+     - 60.00
+     - 60.59
      - 6
-     - 59.80
+     - 59.78
 
 The step is the frozen-loop DC transimpedance, and the last column the 50 MHz transimpedance at the
-chosen code. The steps rise monotonically by 0.42 to 0.62 dB, and by 0.45 to 0.60 dB from code 1 to
+chosen code. The steps rise monotonically by 0.43 to 0.62 dB, and by 0.45 to 0.60 dB from code 1 to
 6, so a part lands within 0.3 dB of the target. Every locked corner and the three crossed ones
 (slow_cold at 85 C is ss, 1.08 V, 85 C; fast_hot at 0 C is ff, 1.32 V, 0 C; fast_hot at 1.08 V is
-ff, 1.08 V, 85 C) trim to a code from 2 to 6, leaving codes 0, 1 and 7 spare. The hold node
-drooped by 0.09 mV/us at fast_hot during the procedure. The spread at code 4 is 2.7 dB over these
-six corners, against 3.9 dB before the CTLE held its gain and 6.3 dB for the first cut.
+ff, 1.08 V, 85 C) trim to a code from 3 to 6, leaving codes 0, 1, 2 and 7 spare. slow_cold sits
+midway between codes 2 and 3 (0.26 and 0.23 dB from the target after the correction) and takes 3,
+where it took 2 before the power switch lowered its steps by 0.03 dB. The hold node drooped by
+0.09 mV/us at fast_hot during the procedure. The spread at code 4 is 2.7 dB over these six
+corners, against 3.9 dB before the CTLE held its gain and 6.3 dB for the first cut.
 
 In the link chip the procedure runs through rx_ctrl: a write with dcoc_en 0 and the present code
 freezes the loop, writes with dcoc_en 0 step through the codes while the light is stepped, and a
@@ -436,21 +439,21 @@ process and passives and holds the code at the four corners of the box. From the
    * - tt
      - 4
      - 60.26, 60.19, -0.07
-     - 59.87 to 60.21
-     - 1.240
-     - 0.547
+     - 59.86 to 60.20
+     - 1.228
+     - 0.546
    * - ss, wcs passives
      - 2
-     - 60.31, 60.36, +0.04
-     - 59.97 to 60.34
-     - 0.980
-     - 0.539
+     - 60.31, 60.36, +0.05
+     - 59.96 to 60.33
+     - 0.971
+     - 0.538
    * - ff, bcs passives
      - 6
      - 60.28, 60.11, -0.17
-     - 59.80 to 60.17
-     - 1.425
-     - 0.549
+     - 59.78 to 60.17
+     - 1.411
+     - 0.548
 
 The lowest gain of each process is at 1.08 V and 85 C and the highest at 1.08 V and 0 C. Over
 the box at code 4 the chain moves -0.32 to +0.04 dB at tt, -0.42 to +0.08 dB at ss and -0.27 to

@@ -709,3 +709,19 @@ Latched loop with no value
   reads 0 deg; one whose |T| stays above 1 still cannot be judged. The faulted copy now reads -95.7
   to 0 deg over the three corners, and the design's margins are unchanged (80.99 deg at worst).
 
+Bandwidth behind the header
+---------------------------
+
+- Failed: with a header of 800 by 0.2 um the switched supply sat 11 mV below vdd at slow_cold, and
+  the bandwidth at the trimmed code fell from 0.980 to 0.938 GHz in the locked row and to 0.951 GHz
+  over the field box (clean CI run of that change, extracted core). The slow_cold part also moved
+  from code 2 to code 3, since the steps fell by 0.07 dB and it sat midway between the two.
+- Cause: at ss, 1.08 V and 0 C the inverters run close to their headroom, and the chain loses about
+  3 % of bandwidth for 10 mV of supply (scratch AC runs at code 2 on the schematic: 0.962 GHz behind
+  the header, 0.992 GHz without it). A decoupling capacitor on the switched supply changed nothing,
+  so the loss is the DC drop and not the header's impedance.
+- Fix: the header is 4000 by 0.3 um, the length with the least leakage for its resistance among
+  0.13 to 0.5 um. It drops 3 mV at slow_cold, 8 mV at tt and 16 mV at fast_hot, and the same runs
+  give 0.984 GHz. Its leakage leaves 0.72 uA in power-down at fast_hot against 0.26 uA before
+  (pd bench).
+

@@ -10,63 +10,63 @@ module juniper_rx_model(in, out_p, out_n, t0, t1, t2, dcoc_en, pd, vdd, vss);
     // (signoff sim signoff/juniper_rx.toml model --corner tt).
 
     // TIA LOW-FREQUENCY TRANSIMPEDANCE AT EACH TRIM CODE (Ohm)
-    parameter real rt0 = 1203.78 from (0:inf);
-    parameter real rt1 = 1260.85 from (0:inf);
-    parameter real rt2 = 1327.94 from (0:inf);
-    parameter real rt3 = 1397.28 from (0:inf);
-    parameter real rt4 = 1478.16 from (0:inf);
-    parameter real rt5 = 1563.56 from (0:inf);
-    parameter real rt6 = 1663.67 from (0:inf);
-    parameter real rt7 = 1772.69 from (0:inf);
+    parameter real rt0 = 1204.99 from (0:inf);
+    parameter real rt1 = 1261.7 from (0:inf);
+    parameter real rt2 = 1328.84 from (0:inf);
+    parameter real rt3 = 1395.95 from (0:inf);
+    parameter real rt4 = 1476.73 from (0:inf);
+    parameter real rt5 = 1561.91 from (0:inf);
+    parameter real rt6 = 1663.3 from (0:inf);
+    parameter real rt7 = 1771.29 from (0:inf);
 
     // TIA POLE PAIR AT EACH CODE, photodiode and bond wire included (Hz)
-    parameter real f0_0 = 1.31142e+09 from (0:inf);
-    parameter real f0_1 = 1.33467e+09 from (0:inf);
-    parameter real f0_2 = 1.32248e+09 from (0:inf);
-    parameter real f0_3 = 1.34906e+09 from (0:inf);
-    parameter real f0_4 = 1.2984e+09 from (0:inf);
-    parameter real f0_5 = 1.32588e+09 from (0:inf);
-    parameter real f0_6 = 1.30763e+09 from (0:inf);
-    parameter real f0_7 = 1.34318e+09 from (0:inf);
-    parameter real q_0 = 0.772039 from (0:inf);
-    parameter real q_1 = 0.730758 from (0:inf);
-    parameter real q_2 = 0.715604 from (0:inf);
-    parameter real q_3 = 0.672572 from (0:inf);
-    parameter real q_4 = 0.686265 from (0:inf);
-    parameter real q_5 = 0.640319 from (0:inf);
-    parameter real q_6 = 0.623841 from (0:inf);
-    parameter real q_7 = 0.572528 from (0:inf);
+    parameter real f0_0 = 1.31032e+09 from (0:inf);
+    parameter real f0_1 = 1.33195e+09 from (0:inf);
+    parameter real f0_2 = 1.3199e+09 from (0:inf);
+    parameter real f0_3 = 1.33664e+09 from (0:inf);
+    parameter real f0_4 = 1.28672e+09 from (0:inf);
+    parameter real f0_5 = 1.3135e+09 from (0:inf);
+    parameter real f0_6 = 1.30159e+09 from (0:inf);
+    parameter real f0_7 = 1.33358e+09 from (0:inf);
+    parameter real q_0 = 0.760997 from (0:inf);
+    parameter real q_1 = 0.723003 from (0:inf);
+    parameter real q_2 = 0.708315 from (0:inf);
+    parameter real q_3 = 0.674864 from (0:inf);
+    parameter real q_4 = 0.688523 from (0:inf);
+    parameter real q_5 = 0.642893 from (0:inf);
+    parameter real q_6 = 0.62184 from (0:inf);
+    parameter real q_7 = 0.574079 from (0:inf);
 
     // CTLE AND FOLLOWER
-    parameter real ctle_gain = 0.863354 from (0:inf);
-    parameter real ctle_fz = 3.00594e+08 from (0:inf);   // boost zero and its pole
-    parameter real ctle_fp = 3.49333e+08 from (0:inf);
-    parameter real ctle_f2 = 1.63807e+09 from (0:inf);   // pole pair of the TIS stage
-    parameter real ctle_q2 = 1.01991 from (0:inf);
-    parameter real buf_gain = 0.805764 from (0:inf);
-    parameter real buf_f0 = 4.3254e+09 from (0:inf);   // input RC and follower, as a pole pair
-    parameter real buf_q = 0.422197 from (0:inf);
+    parameter real ctle_gain = 0.863478 from (0:inf);
+    parameter real ctle_fz = 2.5841e+08 from (0:inf);   // boost zero and its pole
+    parameter real ctle_fp = 2.92913e+08 from (0:inf);
+    parameter real ctle_f2 = 1.63853e+09 from (0:inf);   // pole pair of the TIS stage
+    parameter real ctle_q2 = 1.10358 from (0:inf);
+    parameter real buf_gain = 0.805281 from (0:inf);
+    parameter real buf_f0 = 4.87791e+09 from (0:inf);   // input RC and follower, as a pole pair
+    parameter real buf_q = 0.437458 from (0:inf);
 
     // OPERATING POINT AT THE REFERENCE PHOTOCURRENT, LOOP SETTLED
     parameter real i_ref = 2e-05 from (0:inf);
-    parameter real vin0 = 0.571228;
-    parameter real vout_p0 = 0.27342;
-    parameter real vout_n0 = 0.273223;
+    parameter real vin0 = 0.567306;
+    parameter real vout_p0 = 0.270569;
+    parameter real vout_n0 = 0.270372;
     parameter real vdd_ref = 1.2 from (0:inf);
 
     // OFFSET LOOP: OP-AMP INTEGRATOR, LOW-PASS AND SINK
-    parameter real int_fu = 326481 from (0:inf);
-    parameter real int_a0 = 1189.97 from (0:inf);
-    parameter real lpf_fp = 1.14126e+06 from (0:inf);
-    parameter real gm_sink = 0.00039819 from (0:inf);
+    parameter real int_fu = 324393 from (0:inf);
+    parameter real int_a0 = 1191.04 from (0:inf);
+    parameter real lpf_fp = 1.14123e+06 from (0:inf);
+    parameter real gm_sink = 0.000397972 from (0:inf);
 
     // POWER-DOWN: the loop runs closed for wake_time after pd falls, whatever dcoc_en says (s);
     // the pd bench's wake_us at tt on the schematic
-    parameter real wake_time = 35.3e-6 from (0:inf);
+    parameter real wake_time = 34.9e-6 from (0:inf);
 
     // SUPPLY TO EACH OUTPUT (V/V)
-    parameter real psr_p = 0.380672;
-    parameter real psr_n = 0.384409;
+    parameter real psr_p = 0.370131;
+    parameter real psr_n = 0.373793;
 
     // PINS
     parameter real r_in = 1.0 from (0:inf);

@@ -5,8 +5,9 @@ XI1N pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XI1P pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SWITCH DRIVER
-* The header turns off at once but on slowly: a weak pull-down ramps its gate over about 0.3 us,
-* so that the switched supply's capacitance is not charged in a few ns from the chip's rail.
+* The header turns off at once but on slowly: a weak pull-down ramps its gate, and the switched
+* supply takes about 0.15 us to rise, so that its capacitance is not charged from the chip's rail
+* in a few ns.
 XI2N gate pdb vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XI2P gate pdb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pull-downs of the outputs and the op-amp, with the header

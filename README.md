@@ -45,13 +45,13 @@ now moves -0.42 to +0.08 dB about its 1.2 V, 27 C value at worst, and the CTLE's
 to -2.6 dB before. The trim steps are 0.45 to 0.60 dB from
 code 1 to 6, and the procedure corrects its DC step by the step-to-50 MHz difference at tt and aims
 at 60.2 dBOhm, the middle of the window that the gain drifts over. A part trimmed at test then
-holds 59.80 to 60.34 dBOhm over the box at every process (field bench of the CI run, extracted
+holds 59.78 to 60.33 dBOhm over the box at every process (field bench of the CI run, extracted
 core). rx_ctrl resets to code 4,
 so the link chip stores the code found at test and writes it after every reset.
 
 A lane that the link chip does not use is powered down with pd. A PMOS header opens the supply of
 every block but pdbias and the power-down control, pdbias's feed opens with it, and the outputs sit
-at vss. The loop's held state is dropped, and on release a wake timer keeps the loop closed for 33
+at vss. The loop's held state is dropped, and on release a wake timer keeps the loop closed for 32
 to 37 us whatever dcoc_en says, so it acquires as at start-up and then follows dcoc_en. rx_ctrl
 holds the trim, dcoc_en, pd and a reserved bit for the high-light mode, and releases its reset
 through a two-flop synchronizer.
@@ -88,59 +88,61 @@ whole set of characteristics, the register map and the model's parameters are in
 
 | Row | Limit | Worst corner | Extracted | Status |
 |---|---|---|---|---|
-| Transimpedance after trim (dBOhm) | 59 to 61 | slow_cold, code 2 | 60.34 | met |
-| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 2 | 0.980 | met |
-| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 6 | 0.549 | met |
+| Transimpedance after trim (dBOhm) | 59 to 61 | slow_cold, code 3 | 60.84 | met |
+| Bandwidth at the trimmed code (GHz) | ≥ 0.9 | slow_cold, code 3 | 0.959 | met |
+| Input-referred noise to 5 GHz (uArms) | ≤ 0.6 | fast_hot, code 6 | 0.548 | met |
 | Eye height over rms noise, PRBS-7 with ripple | ≥ 8 | fast_hot | 16.1 | met |
 | Bit errors, PRBS-7 | 0 | every corner | 0 | met |
-| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −31.6 | met |
-| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | −27.6 | met |
-| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | −28.8 | met |
-| Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | not drawn (−31.2 on the schematic) | pending |
-| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.31 | met |
-| Power (mW) | ≤ 15 at tt | tt | 7.66 | met |
-| TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.5 | met |
-| CTLE TIS phase margin (deg) | ≥ 45 | fast_hot | 53.2 | met |
+| Supply to differential gain to 200 MHz, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | −32.0 | met |
+| Same with the cathode on a quiet node, worst of 30 samples (dB) | ≤ −20 (own row) | slow_cold | −27.9 | met |
+| Same with the cathode on a quiet node, nominal die (dB) | ≤ −20 (own row) | slow_cold | −29.1 | met |
+| Whole macro's supply rejection, cathode on vpd, worst of 30 samples (dB) | ≤ −20 | slow_cold | not drawn (−31.4 on the schematic) | pending |
+| Output offset at 100 uA, mean and 3 sigma of 30 samples (mV) | ±12 | fast_hot | 4.67 | met |
+| Power (mW) | ≤ 15 at tt | tt | 7.44 | met |
+| TIA phase margin, every code, both TIAs (deg) | ≥ 45 | slow_cold | 58.6 | met |
+| CTLE TIS phase margin (deg) | ≥ 45 | fast_hot | 53.1 | met |
 | Offset loop phase margin, 20, 100 and 120 uA (deg) | ≥ 45 | slow_cold | 80.9 | met |
-| Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 14.9 | met |
+| Start-up settling after the ramp and after re-enable (us) | ≤ 20 | slow_cold | 15.1 | met |
 | Drawn core's supply rejection, worst of 30 samples (dB) | ≤ −20 | slow_cold | −30.6 | met |
-| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | 20.3 | met |
-| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | slow_cold | 2.56 / 2.58 | met |
-| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 103 / 136 | met |
+| Main sink at 0 uA, every sample (uA) | ≥ 5 (own row) | fast_hot | 20.2 | met |
+| Offset at 0 uA and at 5 uA, every sample (mV) | ±12 (own rows) | fast_hot | −2.66 / −2.63 | met |
+| Op-amp output stage above vdss at 0 and 120 uA (mV) | ≥ 0 (own rows) | fast_hot, slow_cold | 106 / 141 | met |
 | Parked op-amp phase margin (deg) | ≥ 45 (own row) | slow_cold | 91.0 | met |
-| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.45, 1.029 | met |
-| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.469, 0.541 | met |
-| Field: least and greatest transimpedance over the box at the code found at test (dBOhm) | 59 to 61 (own rows) | fast_hot, slow_cold | 59.80, 60.34 | met |
-| Field: least bandwidth over the box (GHz) | ≥ 0.9 (own row) | slow_cold process at 1.08 V, 0 C | 0.980 | met |
-| Field: greatest noise over the box (uArms) | ≤ 0.6 (own row) | fast_hot process at 1.32 V, 85 C | 0.549 | met |
-| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 58.76 to 61.41 | stretch |
+| Transimpedance and bandwidth after trim at ss, 1.08 V, 85 C | 59 to 61, ≥ 0.9 (own rows) | slow_cold at 85 C | 60.44, 1.018 | met |
+| Noise after trim at ff, 1.32 V, 0 C and at ff, 1.08 V, 85 C (uArms) | ≤ 0.6 (own rows) | fast_hot at 0 C, at 1.08 V | 0.469, 0.540 | met |
+| Field: least and greatest transimpedance over the box at the code found at test (dBOhm) | 59 to 61 (own rows) | fast_hot, slow_cold | 59.78, 60.33 | met |
+| Field: least bandwidth over the box (GHz) | ≥ 0.9 (own row) | slow_cold process at 1.08 V, 0 C | 0.971 | met |
+| Field: greatest noise over the box (uArms) | ≤ 0.6 (own row) | fast_hot process at 1.32 V, 85 C | 0.548 | met |
+| Supply current with pd high (uA) | ≤ 5 (own row) | fast_hot | 0.72 | met |
+| Release of pd to the output settled within 5 mV, dcoc_en low (us) | ≤ 20 (own row) | slow_cold, fast_hot | 13.73, 5.64 | met |
+| Transimpedance at reset code 4 (dBOhm) | printed | all six corners | 58.76 to 61.40 | stretch |
 | Chain offset referred to the input, sigma (uA) | printed | tt (2.37 to 2.97 over the corners) | 2.57 | stretch |
-| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot | −3.19 | met |
-| Supply current with pd high (uA) | ≤ 5 (own row) | fast_hot | 0.256 | met |
-| Release of pd to the output settled within 5 mV, dcoc_en low (us) | ≤ 20 (own row) | slow_cold, fast_hot | 13.91, 5.80 | met |
+| Model bandwidth against the transistors, every code (%) | ±10 | fast_hot | −3.10 | met |
 | Control register bench failures (85 checks) | 0 | no corner | 0 | met |
 | Outputs unknown after reset in Icarus | 0 | no corner | 0 | met |
 | Setup and hold slack of routed rx_ctrl, 5 % derate (ns) | ≥ 0 | slow, fast | 2.63, 0.124 | met |
 | Recovery and removal slack of the synchronized reset (ns) | ≥ 0 (own rows) | slow, fast | 9.07, 0.201 | met |
 | Router violations of rx_ctrl | 0 | | 0 | met |
-| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | 9.93 | stretch, met |
+| Eye height at 2.5 Gb/s, bits the stimulus carries (mV) | > 0 | tt | 9.88 | stretch, met |
 | Model's PRBS-15 eye with the loop's baseline wander (mV) | > 0 | fast_hot | 8.31 | stretch |
 
-The peaking after trim is 1.57 dB at tt, 2.13 dB at slow_cold and 0.60 dB at fast_hot (CI,
-extracted), over the 1 dB aimed at; doc/failures.rst has the attempts. The eye at 2.5 Gb/s reads
-9.93 mV with no error at tt. Every bench voids a run whose operating point leaves the rails at any
-node, and the eye measurement checks only the bits that its stimulus carries. The 300-sample
-records (doc/mismatch_300_slow_cold.rst, doc/mismatch_300_fast_hot.rst) were made on the core
-before the CTLE's feedback changed and have not been repeated.
+The peaking after trim is 1.59 dB at tt, 1.77 dB at slow_cold and 0.62 dB at fast_hot (CI,
+extracted), over the 1 dB aimed at; doc/failures.rst has the attempts. The slow_cold part now
+trims to code 3 rather than 2: it sat midway between the two, and the power switch's 3 mV moved
+its steps by 0.03 dB. The eye at 2.5 Gb/s reads 9.88 mV with no error at tt. Every bench voids a
+run whose operating point leaves the rails at any node, and the eye measurement checks only the
+bits that its stimulus carries. The 300-sample records (doc/mismatch_300_slow_cold.rst,
+doc/mismatch_300_fast_hot.rst) were made on the core before the CTLE's feedback changed and before
+the power switch, and have not been repeated.
 
-`bash .ci/run` took 19 min 36 s on a clean clone on 8 cores with nothing else running, and
-105.7 CPU-minutes (102.5 user, 3.2 sys), with 450 mismatch runs (supply rejection with both cathode
+`bash .ci/run` took 19 min 58 s on a clean clone on 8 cores with nothing else running, and
+119.0 CPU-minutes (115.8 user, 3.2 sys), with 450 mismatch runs (supply rejection with both cathode
 bonds, offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
 samples at three corners each), the field bench at three processes, the model bench at three
-corners, the flow and seven faults. The benches ran side by side. From the first file to the last
-of each bench's runs, trim took 546 s, psrr 476, eye_2g5 369, eye 300, model 179, flow 125, field
-111, stability 78, startup 67, core_psrr 68, raw_offset 49, macro_psrr 42, offset 41 and logic 3;
-the faults took 198 s after them.
+corners, the pd bench at two, the flow and nine faults. The benches ran side by side. From the
+first file to the last of each bench's runs, trim took 599 s, psrr 526, eye_2g5 325, eye 284,
+model 193, field 125, flow 119, stability 89, startup 81, pd 64, core_psrr 57, offset 58,
+macro_psrr 49, raw_offset 41 and logic 9; the faults took 217 s after them.
 
 ![rx_core layout](doc/layout.png)
 
