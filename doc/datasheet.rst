@@ -264,7 +264,7 @@ is that wide because the chain's bandwidth at slow_cold falls about 3 % for 10 m
 On release the switched supply rises in about 0.15 us, because the header's gate is pulled down by
 a weak device so that the supply's capacitance is not charged from the chip's rail in a few ns. A wake
 timer then keeps the offset loop closed whatever dcoc_en says: its node is held at vdd while pd is
-high and is discharged after the release by a copy of the bias reference of about 1/600 into
+high and is discharged after the release by a copy of the bias reference of about 1/640 into
 2.3 pF, and a Schmitt trigger ends the wake at its lower threshold. The loop therefore acquires as
 it does at start-up and then follows dcoc_en again, so with dcoc_en low it holds the newly acquired
 level. At power-up the timer's node starts low and the loop follows dcoc_en, which rx_ctrl resets

@@ -28,8 +28,8 @@ XW4 pg vss cparasitic c=5f
 * POWER SWITCH
 * Every block but the control and pdbias runs from vdds, so one header turns their currents off.
 * At ss, 1.08 V, 0 C the chain's bandwidth falls about 3 % for 10 mV less supply, so the header
-* drops 3 mV there (2.2 mA) and 15 mV at fast_hot (13.7 mA). L 0.3 um gives the least leakage for
-* its resistance: 1.7 uA at fast_hot.
+* drops 3 mV there (2.2 mA) and 16 mV at fast_hot (13.2 mA). L 0.3 um gives the least leakage for
+* its resistance, and the macro draws 0.72 uA with pd high at fast_hot.
 XHDR vdds gate vdd vdd sg13_lv_pmos w=4000u l=0.3u ng=200 as=717p ad=710p ps=4391u pd=4200u
 XCTL pd dcoc_en nb gate down en vdd vss pdctl
 

@@ -16,7 +16,7 @@ XI3P down pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * WAKE TIMER
 * The node is held at vdd while powered down. On exit it is discharged by a copy of the bias
-* reference of about 1/600, and the loop stays closed until it crosses the trigger's lower threshold.
+* reference of about 1/640, and the loop stays closed until it crosses the trigger's lower threshold.
 * At power-up it starts low, so the loop follows dcoc_en, which rx_ctrl resets to 1.
 XTP wake pdb vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; precharge; L 0.5 um leaks under a tenth of the discharge
 XTN wake nb vss vss sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L sets the time; L 16 um gave 14 to 18 us
@@ -32,7 +32,7 @@ XS5 woke wake sn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XS6 sn woke vdd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOOP ENABLE
-* en is dcoc_en or the timer: after power-up and power-down the loop acquires whatever dcoc_en says
+* en is dcoc_en or the timer, so after a power-down the loop acquires whatever dcoc_en says
 XE1N enb dcoc_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XE1P enb dcoc_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XE2N en enb se vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -135,14 +135,14 @@ bits that its stimulus carries. The 300-sample records (doc/mismatch_300_slow_co
 doc/mismatch_300_fast_hot.rst) were made on the core before the CTLE's feedback changed and before
 the power switch, and have not been repeated.
 
-`bash .ci/run` took 19 min 58 s on a clean clone on 8 cores with nothing else running, and
-119.0 CPU-minutes (115.8 user, 3.2 sys), with 450 mismatch runs (supply rejection with both cathode
+`bash .ci/run` took 18 min 25 s on a clean clone on 8 cores with nothing else running, and
+111.0 CPU-minutes (107.8 user, 3.2 sys), with 450 mismatch runs (supply rejection with both cathode
 bonds, offset, the drawn core's row, the macro's row on the schematic and the chain's raw offset, 30
 samples at three corners each), the field bench at three processes, the model bench at three
 corners, the pd bench at two, the flow and nine faults. The benches ran side by side. From the
-first file to the last of each bench's runs, trim took 599 s, psrr 526, eye_2g5 325, eye 284,
-model 193, field 125, flow 119, stability 89, startup 81, pd 64, core_psrr 57, offset 58,
-macro_psrr 49, raw_offset 41 and logic 9; the faults took 217 s after them.
+first file to the last of each bench's runs, trim took 596 s, psrr 515, eye_2g5 335, eye 296,
+model 209, flow 135, field 130, startup 84, stability 83, core_psrr 54, offset 53, raw_offset 53,
+pd 50, macro_psrr 38 and logic 12; the faults took 156 s after them.
 
 ![rx_core layout](doc/layout.png)
 
