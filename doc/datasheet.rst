@@ -257,8 +257,8 @@ of 4000 um by 0.3 um feeds every block but pdbias and the power-down control fro
 supply, and with pd high it opens, pdbias's feed opens with it, and switches of 1 um pull out_p,
 out_n and the op-amp's output to vss. The offset loop's held state is dropped: with the op-amp's
 output at vss the sink gate drains through the hold gate, which the control keeps open. The header
-drops 3 mV at slow_cold, 8 mV at tt and 16 mV at fast_hot in operation (operating points of the
-receiver at 100 uA, schematic), and every row of the specification is judged with it in place. It
+drops 3 mV at slow_cold, 8 mV at tt and 16 mV at fast_hot in operation (scratch operating points
+of the whole receiver at 100 uA, schematic core), and every row of the specification is judged with it in place. It
 is that wide because the chain's bandwidth at slow_cold falls about 3 % for 10 mV less supply.
 
 On release the switched supply rises in about 0.15 us, because the header's gate is pulled down by

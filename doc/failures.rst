@@ -721,7 +721,8 @@ Bandwidth behind the header
   the header, 0.992 GHz without it). A decoupling capacitor on the switched supply changed nothing,
   so the loss is the DC drop and not the header's impedance.
 - Fix: the header is 4000 by 0.3 um, the length with the least leakage for its resistance among
-  0.13 to 0.5 um. It drops 3 mV at slow_cold, 8 mV at tt and 16 mV at fast_hot, and the same runs
+  0.13 to 0.5 um. It drops 3 mV at slow_cold, 8 mV at tt and 16 mV at fast_hot (scratch operating
+  points at 100 uA, schematic core), and the same AC runs
   give 0.984 GHz. Its leakage leaves 0.72 uA in power-down at fast_hot against 0.26 uA before
   (pd bench).
 

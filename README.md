@@ -52,7 +52,7 @@ so the link chip stores the code found at test and writes it after every reset.
 A lane that the link chip does not use is powered down with pd. A PMOS header opens the supply of
 every block but pdbias and the power-down control, pdbias's feed opens with it, and the outputs sit
 at vss. The loop's held state is dropped, and on release a wake timer keeps the loop closed for 32
-to 37 us whatever dcoc_en says, so it acquires as at start-up and then follows dcoc_en. rx_ctrl
+to 37 us (pd bench of the CI run, schematic with the extracted core) whatever dcoc_en says, so it acquires as at start-up and then follows dcoc_en. rx_ctrl
 holds the trim, dcoc_en, pd and a reserved bit for the high-light mode, and releases its reset
 through a two-flop synchronizer.
 
@@ -129,7 +129,7 @@ whole set of characteristics, the register map and the model's parameters are in
 The peaking after trim is 1.59 dB at tt, 1.77 dB at slow_cold and 0.62 dB at fast_hot (CI,
 extracted), over the 1 dB aimed at; doc/failures.rst has the attempts. The slow_cold part now
 trims to code 3 rather than 2: it sat midway between the two, and the power switch's 3 mV moved
-its steps by 0.03 dB. The eye at 2.5 Gb/s reads 9.88 mV with no error at tt. Every bench voids a
+its steps by 0.03 dB (trim bench of the CI runs before and after the switch, extracted core). The eye at 2.5 Gb/s reads 9.88 mV with no error at tt. Every bench voids a
 run whose operating point leaves the rails at any node, and the eye measurement checks only the
 bits that its stimulus carries. The 300-sample records (doc/mismatch_300_slow_cold.rst,
 doc/mismatch_300_fast_hot.rst) were made on the core before the CTLE's feedback changed and before
