@@ -402,13 +402,15 @@ dBOhm, from the trim bench of the CI run (extracted core):
 
 The step is the frozen-loop DC transimpedance, and the last column the 50 MHz transimpedance at the
 chosen code. The steps rise monotonically by 0.43 to 0.62 dB, and by 0.45 to 0.60 dB from code 1 to
-6, so a part lands within 0.3 dB of the target. Every locked corner and the three crossed ones
-(slow_cold at 85 C is ss, 1.08 V, 85 C; fast_hot at 0 C is ff, 1.32 V, 0 C; fast_hot at 1.08 V is
-ff, 1.08 V, 85 C) trim to a code from 3 to 6, leaving codes 0, 1, 2 and 7 spare. slow_cold sits
-midway between codes 2 and 3 (0.26 and 0.23 dB from the target after the correction) and takes 3,
-where it took 2 before the power switch lowered its steps by 0.03 dB. The hold node drooped by
-0.09 mV/us at fast_hot during the procedure. The spread at code 4 is 2.7 dB over these six
-corners, against 3.9 dB before the CTLE held its gain and 6.3 dB for the first cut.
+6, so a part lands within 0.3 dB of the target. Run at each corner's own supply and temperature,
+the procedure finds a code from 3 to 6 at every locked corner and the three crossed ones (slow_cold
+at 85 C is ss, 1.08 V, 85 C; fast_hot at 0 C is ff, 1.32 V, 0 C; fast_hot at 1.08 V is ff, 1.08 V,
+85 C). Run at 1.2 V and 27 C, as at production test, the ss process with wcs passives takes code 2
+(Field use), so codes 0, 1 and 7 are spare. slow_cold sits midway between codes 2 and 3 (0.26 and
+0.23 dB from the target after the correction) and takes 3, where it took 2 before the power switch
+lowered its steps by 0.03 dB. The hold node drooped by 0.09 mV/us at fast_hot during the procedure.
+The spread at code 4 is 2.7 dB over these six corners, against 3.9 dB before the CTLE held its gain
+and 6.3 dB for the first cut.
 
 In the link chip the procedure runs through rx_ctrl: a write with dcoc_en 0 and the present code
 freezes the loop, writes with dcoc_en 0 step through the codes while the light is stepped, and a
